@@ -24,9 +24,9 @@
 .include trim.inc
 .include harness.sp
 
-xchannel in out iref c0 c1 c2 c3 rst tp vtph vtpl csa csa vdd 0 channel_loop
+xchannel in out iref c0 c1 c2 c3 rst tp vtph vtpl fb csa csa vdd 0 channel_loop
 cload    out 0 2p
-lreturn  csa in 1e9
+lreturn  fb in 1e9
 
 * leakage shot noise, 2qI of 10 pA as the thermal noise of 5.17 Gohm at 27 C
 rshot in 0 5.17e9 temp=27

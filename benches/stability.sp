@@ -27,17 +27,17 @@ vlo  lo   0 0
 * -----------------------------------------------------------------------------
 xs1   in1 0 sensor
 xr1   iref1 0 reference
-xch1  in1 out1 iref1 hi lo lo lo lo hi vtph vtpl b_csa_open1 a_csa_open1 vdd 0 channel_loop
+xch1  in1 out1 iref1 hi lo lo lo lo hi vtph vtpl fb1 b_csa_open1 a_csa_open1 vdd 0 channel_loop
 cl1   out1 0 2p
-l1    b_csa_open1 in1 1e9
+l1    fb1 in1 1e9
 vp_csa_open1 b_csa_open1 a_csa_open1 dc 0 ac 1
 ip_csa_open1 0 a_csa_open1 dc 0 ac 0
 
 xs15  in15 0 sensor
 xr15  iref15 0 reference
-xch15 in15 out15 iref15 hi hi hi hi lo hi vtph vtpl b_csa_open15 a_csa_open15 vdd 0 channel_loop
+xch15 in15 out15 iref15 hi hi hi hi lo hi vtph vtpl fb15 b_csa_open15 a_csa_open15 vdd 0 channel_loop
 cl15  out15 0 2p
-l15   b_csa_open15 in15 1e9
+l15   fb15 in15 1e9
 vp_csa_open15 b_csa_open15 a_csa_open15 dc 0 ac 1
 ip_csa_open15 0 a_csa_open15 dc 0 ac 0
 
@@ -46,7 +46,7 @@ ip_csa_open15 0 a_csa_open15 dc 0 ac 0
 * -----------------------------------------------------------------------------
 xsr   inr 0 sensor
 xrr   irefr 0 reference
-xchr  inr outr irefr hi lo lo lo hi hi vtph vtpl b_csa_reset a_csa_reset vdd 0 channel_loop
+xchr  inr outr irefr hi lo lo lo hi hi vtph vtpl fbr b_csa_reset a_csa_reset vdd 0 channel_loop
 clr   outr 0 2p
 vp_csa_reset b_csa_reset a_csa_reset dc 0 ac 1
 ip_csa_reset 0 a_csa_reset dc 0 ac 0

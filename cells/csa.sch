@@ -15,6 +15,7 @@ C {devices/iopin.sym} 40 -660 0 0 {name=p7 lab=vbp}
 C {devices/iopin.sym} 40 -620 0 0 {name=p8 lab=vbnc}
 C {devices/iopin.sym} 40 -580 0 0 {name=p9 lab=vbpc}
 C {devices/iopin.sym} 40 -540 0 0 {name=p10 lab=vdd}
+C {devices/iopin.sym} 40 -460 0 0 {name=p12 lab=ret}
 C {devices/iopin.sym} 40 -500 0 0 {name=p11 lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 -600 0 0 {name=M1
 L=0.15
@@ -307,7 +308,7 @@ C {devices/lab_pin.sym} 200 210 0 0 {name=l62 sig_type=std_logic lab=cfmid}
 T {Cf unit 19.9 fF, two in series} 140 225 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 560 180 0 0 {name=C2 model=cap_mim_m3_1 W=3 L=3 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 560 150 0 0 {name=l63 sig_type=std_logic lab=cfmid}
-C {devices/lab_pin.sym} 560 210 0 0 {name=l64 sig_type=std_logic lab=fb}
+C {devices/lab_pin.sym} 560 210 0 0 {name=l64 sig_type=std_logic lab=ret}
 T {Cf unit} 500 225 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 920 180 0 0 {name=C3 model=cap_mim_m3_1 W=3 L=3 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 920 150 0 0 {name=l65 sig_type=std_logic lab=tpn}
@@ -336,26 +337,3 @@ C {devices/lab_pin.sym} 1620 180 0 1 {name=l70 sig_type=std_logic lab=rstg}
 C {devices/lab_pin.sym} 1660 210 0 0 {name=l71 sig_type=std_logic lab=in}
 C {devices/lab_pin.sym} 1660 180 0 0 {name=l72 sig_type=std_logic lab=vss}
 T {reset, minimum length for half the overlap charge of the first cut at the same W/L} 1580 225 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 440 0 0 {name=M17
-L=0.15
-W=2
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8_lvt
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 220 410 0 0 {name=l73 sig_type=std_logic lab=csa_out}
-C {devices/lab_pin.sym} 180 440 0 1 {name=l74 sig_type=std_logic lab=rstg}
-C {devices/lab_pin.sym} 220 470 0 0 {name=l75 sig_type=std_logic lab=cmp}
-C {devices/lab_pin.sym} 220 440 0 0 {name=l76 sig_type=std_logic lab=vss}
-T {connects C5 only in reset, low threshold keeps it on until the reset is off} 140 485 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 560 440 0 0 {name=C5 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 560 410 0 0 {name=l77 sig_type=std_logic lab=cmp}
-C {devices/lab_pin.sym} 560 470 0 0 {name=l78 sig_type=std_logic lab=vss}
-T {reset-on compensation, keeps 45 deg with the 15-unit CR load} 500 485 0 0 0.2 0.2 {}

@@ -15,6 +15,7 @@ T {@symname} 0 -120 0 0 0.3 0.3 {hcenter=true}
 T {@name} 0 95 0 0 0.25 0.25 {hcenter=true}
 B 5 -102.5 -72.5 -97.5 -67.5 {name=in dir=inout}
 B 5 -102.5 -52.5 -97.5 -47.5 {name=fb dir=inout}
+B 5 97.5 -12.5 102.5 -7.5 {name=ret dir=inout}
 B 5 97.5 -72.5 102.5 -67.5 {name=csa_out dir=inout}
 B 5 -102.5 -32.5 -97.5 -27.5 {name=tpn dir=inout}
 B 5 -102.5 -12.5 -97.5 -7.5 {name=rstg dir=inout}
@@ -28,6 +29,8 @@ L 4 -100 -70 -80 -70 {}
 T {in} -75 -76 0 0 0.2 0.2 {}
 L 4 -100 -50 -80 -50 {}
 T {fb} -75 -56 0 0 0.2 0.2 {}
+L 4 80 -10 100 -10 {}
+T {ret} 75 -16 0 1 0.2 0.2 {}
 L 4 80 -70 100 -70 {}
 T {csa_out} 75 -76 0 1 0.2 0.2 {}
 L 4 -100 -30 -80 -30 {}
