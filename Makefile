@@ -7,10 +7,14 @@ PDK_ROOT  ?= /opt/pdk
 XSCHEMRC  := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS     := csa csa_return reset_ctrl tp_switch gm_cell cap_bank gain_stage out_follower bias
 NETLISTS  := $(CELLS:%=build/cells/%.spice)
-CONFIGS   := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+CONFIGS   := channel crossings
+CROSSINGS := ss_cold_low ff_hot_low ff_hot_high
 CORNER    ?= tt
 BENCH     ?= channel
-BLOCKS    := $(basename $(notdir $(wildcard benches/blocks/*.sp)))
+BLOCKS    := bias front_end out_follower shaper_section
+
+# a corner of the crossings is simulated through their configuration
+CONFIG    ?= $(if $(filter $(CORNER),$(CROSSINGS)),crossings,channel)
 
 export PDK_ROOT
 
@@ -32,29 +36,27 @@ build/cells/%.spice: cells/%.sch cells/%.sym
 	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* is empty"; exit 1; }
 
 # -----------------------------------------------------------------------------
-# Benches outside sign-off
+# Benches outside sign-off, one at a time through signoff sim
 # -----------------------------------------------------------------------------
 
 # whole channel at typical: the main function from power-up
 channel: netlists
-	tclsh scripts/sim.tcl benches/channel.sp tt build/run/channel/tt > /dev/null
-	tclsh scripts/post.tcl channel build/run/channel/tt
+	signoff sim signoff/channel.toml channel --corner tt
 
-# one bench at one corner: make bench BENCH=peaking CORNER=ss_cold
+# one bench at one corner: make bench BENCH=peaking CORNER=ss_cold_low
 bench: netlists
-	tclsh scripts/sim.tcl benches/$(BENCH).sp $(CORNER) build/run/$(BENCH)/$(CORNER) > /dev/null
-	tclsh scripts/post.tcl $(BENCH) build/run/$(BENCH)/$(CORNER)
+	signoff sim signoff/$(CONFIG).toml $(BENCH) --corner $(CORNER)
 
 # block benches at one corner
 blocks: netlists
 	@for block in $(BLOCKS); do \
-	  tclsh scripts/sim.tcl benches/blocks/$$block.sp $(CORNER) build/run/blocks/$$block/$(CORNER) \
-	    | grep -E '^[A-Za-z_0-9]+ = ' | sed "s/^/$$block: /" || exit 1; \
+	  signoff sim signoff/$(CONFIG).toml $$block --corner $(CORNER) || exit 1; \
 	done
 
 # test-pulse pin step at typical, written to benches/trim.inc
 trim: netlists
-	tclsh scripts/trim.tcl build/trim
+	signoff sim signoff/channel.toml trim --corner tt
+	cp build/signoff/channel.sim.trim/spec/trim/tt/trim.inc benches/trim.inc
 
 # -----------------------------------------------------------------------------
 # Tests and sign-off
@@ -65,7 +67,7 @@ tcltest:
 
 signoff: netlists
 	@status=0; for config in $(CONFIGS); do \
-	  signoff run $$config || status=1; \
+	  signoff run signoff/$$config.toml || status=1; \
 	done; exit $$status
 
 pending:

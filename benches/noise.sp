@@ -11,7 +11,8 @@
 .param vdd_ramp  = 0
 .param electrons = 4500
 .param ipulse    = {electrons * 1.602176634e-19 / 10n}
-.param charge1   = 3u
+.param release   = 4u
+.param charge1   = 10u
 .csparam events = {electrons}
 .csparam tq1 = {charge1 + 5n}
 .csparam rst_high = {vdd}
@@ -33,7 +34,11 @@ rshot in 0 5.17e9 temp=27
 
 iq in 0 ac 1 pwl(0 0 {charge1} 0 {charge1+0.5n} {ipulse} {charge1+9.5n} {ipulse} {charge1+10n} 0)
 
-vrst rst_a 0 {vdd}
+* The transient releases the reset like the gain bench, so it starts from
+* the reset operating point and the charge lands on a settled baseline.
+* vopen holds rst low at DC for the open-reset operating point and noise.
+vrst  rst_a rst_dc pwl(0 {vdd} {release} {vdd} {release+1n} 0)
+vopen rst_dc 0 0
 vtp  tp_a  0 {vdd}
 vc0  c0_a  0 0
 vc1  c1_a  0 {vdd}
@@ -48,7 +53,7 @@ set wr_vecnames
 op
 let baseline = v(csa)
 set baseline = "$&baseline"
-alter vrst dc = 0
+alter vopen dc = -$&rst_high
 op
 let csa_op = v(csa)
 echo "csa_out baseline" > op.txt
@@ -59,8 +64,9 @@ noise v(out) iq dec 20 1k 100meg
 setplot previous
 wrdata noise.txt onoise_spectrum
 
+alter vopen dc = 0
 save v(out)
-tran 5n 7u 0 20n
+tran 5n 14u 0 20n
 wrdata wave.txt v(out)
 echo "charge $&tq1 $&events 2" > schedule.txt
 .endc

@@ -139,10 +139,22 @@ proc measure::peak {t v t0 t1} {
 }
 
 # amplitude above the baseline before tq, and time from tq to the peak
-proc measure::pulse {t v tq tend {before 1e-6}} {
-    set base [baseline $t $v [expr {$tq - $before}] $tq]
+proc measure::pulse {t v tq tend {before 1e-6} {drift_limit 0.01}} {
+    set start [expr {$tq - $before}]
+    set middle [expr {$tq - 0.5 * $before}]
+    set base [baseline $t $v $start $tq]
     lassign [peak $t $v $tq $tend] tpeak vpeak
-    return [list [expr {$vpeak - $base}] [expr {$tpeak - $tq}] $base]
+    set amplitude [expr {$vpeak - $base}]
+
+    # A pulse read on a moving baseline is read wrong, so it fails. For a
+    # straight ramp the means of the two halves differ by half its change.
+    set drift [expr {2.0 * ([baseline $t $v $middle $tq] - [baseline $t $v $start $middle])}]
+    if {abs($drift) > $drift_limit * abs($amplitude)} {
+        error [format "measure: baseline moves by %.2f mV over the %.2f us before the pulse,\
+            more than %.3g %% of its %.2f mV amplitude" [expr {1e3 * $drift}] \
+            [expr {1e6 * $before}] [expr {100.0 * $drift_limit}] [expr {1e3 * $amplitude}]]
+    }
+    return [list $amplitude [expr {$tpeak - $tq}] $base]
 }
 
 # -----------------------------------------------------------------------------

@@ -1,34 +1,95 @@
 #!/usr/bin/env tclsh
 # =============================================================================
-# trim.tcl  --  test-pulse pin step search at typical
+# trim.tcl  --  test-pulse pin step search, a signoff command bench
 # =============================================================================
-#
-# Usage: tclsh scripts/trim.tcl [RUNDIR]
-# Runs benches/testpulse.sp at tt, moves the pin step until the test pulse
-# equals the 9000 e- detector charge, and writes benches/trim.inc.
 
 package require Tcl 8.6
 set here [file dirname [file normalize [info script]]]
-source [file join $here sim.tcl]
 
 namespace eval trim {
     variable root      [file normalize [file join $::here ..]]
+    variable deck      [file join $root benches testpulse.sp]
     variable low       0.10
+    variable start     0.80
     variable tolerance 0.2
     variable tries     6
 }
 
-# error_pct of the testpulse bench at tt for one pin step
-proc trim::error_at {step rundir} {
-    variable root
+# -----------------------------------------------------------------------------
+# Deck
+# -----------------------------------------------------------------------------
+
+proc trim::read_file {path} {
+    if {![file readable $path]} {
+        error "trim: cannot read '$path'"
+    }
+    set fh [open $path]
+    set text [read $fh]
+    close $fh
+    return $text
+}
+
+# The bench's includes are inlined, because ngspice expands no $PDK_ROOT and
+# the step must replace the committed trim.inc.
+proc trim::inline {path params} {
+    set lines {}
+    foreach line [split [read_file $path] \n] {
+        if {![regexp -nocase {^\s*\.include\s+(\S+)\s*$} $line -> name]} {
+            lappend lines $line
+            continue
+        }
+        if {[file tail $name] eq "trim.inc"} {
+            lappend lines {*}$params
+            continue
+        }
+        set name [string map [list {$PDK_ROOT} $::env(PDK_ROOT)] $name]
+        if {[file pathtype $name] ne "absolute"} {
+            set name [file normalize [file join [file dirname $path] $name]]
+        }
+        if {[string match $::env(PDK_ROOT)/* $name]} {
+            lappend lines ".include $name"
+        } else {
+            lappend lines {*}[split [inline $name $params] \n]
+        }
+    }
+    return [join $lines \n]
+}
+
+proc trim::write_deck {path step} {
+    variable deck
     variable low
-    set dir [file join $rundir [format "step_%.4f" $step]]
-    set status [sim::run [file join $root benches testpulse.sp] tt $dir \
-        [list tp_low=$low tp_step=$step]]
-    if {$status != 0} {
+    set params [list [format ".param tp_low  = %.4f" $low] [format ".param tp_step = %.4f" $step]]
+    set body [split [inline $deck $params] \n]
+    set text [join [list [lindex $body 0] \
+        ".include $::env(SIGNOFF_HEADER)" ".include $::env(SIGNOFF_NETLIST)" \
+        {*}[lrange $body 1 end]] \n]
+    set fh [open $path w]
+    puts $fh $text
+    close $fh
+}
+
+# -----------------------------------------------------------------------------
+# Search
+# -----------------------------------------------------------------------------
+
+# error_pct of the test-pulse bench for one pin step
+proc trim::error_at {step dir} {
+    file mkdir $dir
+    write_deck [file join $dir testpulse.sp] $step
+    set here [pwd]
+    cd $dir
+    set status [catch {exec ngspice -b testpulse.sp > run.log 2>@1}]
+    cd $here
+    if {$status} {
         error "trim: ngspice failed at step $step, see $dir/run.log"
     }
-    set text [exec tclsh [file join $::here post.tcl] testpulse $dir]
+    set log [read_file [file join $dir run.log]]
+    if {[regexp -line {^\s*Error.*$} $log message]} {
+        error "trim: ngspice at step $step: [string trim $message]"
+    }
+    if {[catch {exec tclsh [file join $::here post.tcl] testpulse $dir} text]} {
+        error "trim: post at step $step: $text"
+    }
     if {![regexp {error_pct = (\S+)} $text -> value]} {
         error "trim: no error_pct at step $step"
     }
@@ -36,13 +97,14 @@ proc trim::error_at {step rundir} {
 }
 
 # the response follows the step, so each try scales it by the ratio found
-proc trim::search {rundir start} {
+proc trim::search {dir} {
+    variable start
     variable tolerance
     variable tries
     set step $start
     for {set i 0} {$i < $tries} {incr i} {
-        set error [error_at $step $rundir]
-        puts [format "step %.4f V: error %+.3f %%" $step $error]
+        set error [error_at $step [file join $dir [format "step_%d" $i]]]
+        puts stderr [format "step %.4f V: error %+.3f %%" $step $error]
         if {abs($error) <= $tolerance} {
             return [list $step $error]
         }
@@ -51,26 +113,37 @@ proc trim::search {rundir start} {
     error "trim: no step within $tolerance % after $tries tries"
 }
 
-proc trim::write {step error} {
-    variable root
+proc trim::write_include {path step error} {
     variable low
-    set fh [open [file join $root benches trim.inc] w]
+    set fh [open $path w]
     puts $fh "* ============================================================================="
-    puts $fh "* trim.inc  --  test-pulse pin levels, written by make trim"
+    puts $fh "* trim.inc  --  test-pulse pin levels from the trim search"
     puts $fh "* ============================================================================="
-    puts $fh "* Generated by scripts/trim.tcl from benches/testpulse.sp at tt, where the"
-    puts $fh [format "* step left an error of %+.3f %%. Do not edit by hand." $error]
+    puts $fh "* Generated by scripts/trim.tcl, the trim bench of signoff/channel.toml, at"
+    puts $fh [format "* %s, where the step left an error of %+.3f %%. Rewritten by make trim." \
+        $::env(SIGNOFF_CORNER) $error]
     puts $fh [format ".param tp_low  = %.4f" $low]
     puts $fh [format ".param tp_step = %.4f" $step]
     close $fh
 }
 
+# -----------------------------------------------------------------------------
+# Command bench
+# -----------------------------------------------------------------------------
+
 if {[info exists argv0] && [file tail $argv0] eq "trim.tcl"} {
-    set rundir [file normalize [expr {[llength $argv] ? [lindex $argv 0] : "build/trim"}]]
-    if {[catch {trim::search $rundir 0.80} result]} {
+    foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_CORNER PDK_ROOT} {
+        if {![info exists env($name)]} {
+            puts stderr "trim: $name is not set; run it as the trim bench of signoff sim"
+            exit 2
+        }
+    }
+    if {[catch {trim::search $env(SIGNOFF_DIR)} result]} {
         puts stderr $result
         exit 1
     }
-    trim::write {*}$result
-    puts [format "tp_step = %.4f" [lindex $result 0]]
+    lassign $result step error
+    trim::write_include [file join $env(SIGNOFF_DIR) trim.inc] $step $error
+    puts [format "tp_step = %.4f" $step]
+    puts [format "error_pct = %.4f" $error]
 }

@@ -78,6 +78,34 @@ test pulse-3 {a negative-going pulse has no peak} -body {
     measure::pulse $t $v 1e-6 3e-6
 } -returnCodes error -match glob -result {*window edge*}
 
+# the pulse of pulse-1 with a ramp added to every sample
+proc on_ramp {t v slope} {
+    set out {}
+    foreach ti $t vi $v { lappend out [expr {$vi + $slope * $ti}] }
+    return $out
+}
+
+test pulse-4 {a baseline rising by 2 % of the amplitude in its window fails} -body {
+    lassign [crrc4 0.18 250e-9 2e-6 6e-6 2e-9 0.95] t v
+    measure::pulse $t [on_ramp $t $v [expr {0.02 * 0.18 / 1e-6}]] 2e-6 4.5e-6
+} -returnCodes error -match glob -result {*baseline moves by 3.6? mV*}
+
+test pulse-5 {a baseline falling by 2 % of the amplitude in its window fails} -body {
+    lassign [crrc4 0.18 250e-9 2e-6 6e-6 2e-9 0.95] t v
+    measure::pulse $t [on_ramp $t $v [expr {-0.02 * 0.18 / 1e-6}]] 2e-6 4.5e-6
+} -returnCodes error -match glob -result {*baseline moves by -3.6? mV*}
+
+test pulse-6 {a drift of 0.5 % in either direction is read} -body {
+    set found {}
+    foreach sign {1 -1} {
+        lassign [crrc4 0.18 250e-9 2e-6 6e-6 2e-9 0.95] t v
+        set slope [expr {$sign * 0.005 * 0.18 / 1e-6}]
+        lassign [measure::pulse $t [on_ramp $t $v $slope] 2e-6 4.5e-6] amplitude
+        lappend found [near $amplitude 0.18 0.002]
+    }
+    set found
+} -result {1 1}
+
 test peak-2 {an empty window fails} -body {
     measure::peak {0 1 2} {0 1 0} 5 6
 } -returnCodes error -match glob -result {*no samples*}
