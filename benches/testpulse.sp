@@ -13,7 +13,7 @@
 .param ipulse    = {electrons * 1.602176634e-19 / 10n}
 .param release   = 4u
 .param charge1   = 10u
-.param pulse1    = 15u
+.param pulse1    = 20u
 .csparam events = {electrons}
 .csparam tq1 = {charge1 + 5n}
 .csparam tp1 = {pulse1}
@@ -40,7 +40,7 @@ vc3  c3_a  0 0
 set wr_singlescale
 set wr_vecnames
 save v(out)
-tran 5n 19u 0 20n
+tran 5n 24u 0 20n
 wrdata wave.txt v(out)
 echo "charge $&tq1 $&events 2" > schedule.txt
 echo "pulse $&tp1 $&events 2" >> schedule.txt
