@@ -318,6 +318,14 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1280 180 0 0 {name=C4 model=cap_mim_m3_1 W=3 L
 C {devices/lab_pin.sym} 1280 150 0 0 {name=l67 sig_type=std_logic lab=ctmid}
 C {devices/lab_pin.sym} 1280 210 0 0 {name=l68 sig_type=std_logic lab=in}
 T {Ctest unit} 1220 225 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 200 440 0 0 {name=C5 model=cap_mim_m3_1 W=3 L=3 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 200 410 0 0 {name=l90 sig_type=std_logic lab=tpn}
+C {devices/lab_pin.sym} 200 470 0 0 {name=l91 sig_type=std_logic lab=ctmid2}
+T {second Ctest pair, halves the pin step} 140 485 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 560 440 0 0 {name=C6 model=cap_mim_m3_1 W=3 L=3 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 560 410 0 0 {name=l92 sig_type=std_logic lab=ctmid2}
+C {devices/lab_pin.sym} 560 470 0 0 {name=l93 sig_type=std_logic lab=in}
+T {Ctest unit} 500 485 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1640 180 0 0 {name=M15
 L=0.15
 W=1

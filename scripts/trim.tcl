@@ -10,7 +10,7 @@ namespace eval trim {
     variable root      [file normalize [file join $::here ..]]
     variable deck      [file join $root benches testpulse.sp]
     variable low       0.10
-    variable start     0.80
+    variable start     0.40
     variable tolerance 0.2
     variable tries     6
 }
