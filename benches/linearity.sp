@@ -11,7 +11,7 @@
 .param vdd_ramp = 0
 .param unit     = {1500 * 1.602176634e-19 / 10n}
 .param release  = 4u
-.param first    = 10u
+.param first    = 14u
 .param spacing  = 8u
 .csparam tq1 = {first + 5n}
 .csparam spacing = {spacing}
@@ -44,7 +44,7 @@ vc3  c3_a  0 0
 set wr_singlescale
 set wr_vecnames
 save v(out)
-tran 5n 55u 0 20n
+tran 5n 59u 0 20n
 wrdata wave.txt v(out)
 echo "" > schedule.txt
 let k = 0
