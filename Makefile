@@ -63,7 +63,7 @@ trim: netlists
 tcltest:
 	tclsh tests/all.tcl
 
-signoff: netlists
+signoff: netlists layout
 	@status=0; for config in $(CONFIGS); do \
 	  signoff run $$config || status=1; \
 	done; exit $$status
@@ -75,6 +75,25 @@ pending:
 test: tcltest
 	@status=0; $(MAKE) --no-print-directory signoff || status=1; \
 	$(MAKE) --no-print-directory pending; exit $$status
+
+# -----------------------------------------------------------------------------
+# Layout of the drawn amplifier
+# -----------------------------------------------------------------------------
+
+.PHONY: layout layout-png
+
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+# Magic exits 0 on a Tcl error, so the log must report a clean check
+layout:
+	@mkdir -p build/layout
+	@rm -f build/layout/csa.gds
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/csa.tcl < /dev/null > build/layout/csa.log 2>&1 \
+	  && grep -q '^csa: 0 DRC errors' build/layout/csa.log && test -s build/layout/csa.gds \
+	  || { grep -E 'DRC errors|^  [0-9]+ x|rror' build/layout/csa.log; exit 1; }
+
+layout-png: layout
+	klayout -zz -r layout/csa_png.py
 
 clean:
 	rm -rf build
