@@ -141,14 +141,33 @@ proc ring {kind x1 y1 x2 y2} {
 # Kit devices and their finger geometry
 # -----------------------------------------------------------------------------
 
+# Name that the kit's generator gives a device cell, as gencell_create does
+proc gencell_name {model parameters} {
+    set parameters [dict merge [sky130::${model}_defaults] $parameters]
+    catch {set parameters [sky130::${model}_check $parameters]}
+    return [list ${model}_[magic::get_gencell_hash $parameters] $parameters]
+}
+
 # Places a device with its left edge at x and its diffusion centred on cy.
 proc place {inst model wf l nf x cy} {
     global G
+    # Magic names a generated cell by a short hash of its parameter values and
+    # redraws into a cell of the same name, so two different devices can end
+    # up sharing one; a spare parameter breaks the tie.
+    set parameters [dict create w [r $wf] l $l nf $nf guard 0]
+    for {set try 1} {$try <= 20} {incr try} {
+        lassign [gencell_name $model $parameters] name full
+        if {[cellname list exists $name] == 0} break
+        if {[cellname list property $name parameters] eq $full} break
+        dict set parameters tag $try
+    }
     box values [r $x]um [r $cy]um [r $x]um [r $cy]um
-    magic::gencell sky130::$model $inst w [r $wf] l $l nf $nf guard 0
+    magic::gencell sky130::$model $inst {*}$parameters
     select cell $inst
     lassign [box values] x1 y1 x2 y2
-    if {$x2 - $x1 < 0.1} {error "device $inst was not placed"}
+    if {abs($x2 - $x1 - [devwidth_of $model $l $nf]) > 0.01} {
+        error "device $inst was not drawn as asked"
+    }
     move to [r $x]um [r [expr {$cy - ($y2 - $y1) / 2.0}]]um
     lassign [box values] x1 y1 x2 y2
     select clear
@@ -186,13 +205,16 @@ proc pady {inst side} {
 }
 
 # width of a device before it is placed
-proc devwidth {device count} {
-    global model_of length_of
-    set l $length_of($device)
+proc devwidth_of {model l count} {
     if {$count > 1 && $l < 0.185} {set l 0.19}
     set width [expr {$count * ($l + 0.29) + 0.29}]
-    if {[string match *pfet* $model_of($device)]} {set width [expr {$width + 0.36}]}
+    if {[string match *pfet* $model]} {set width [expr {$width + 0.36}]}
     return $width
+}
+
+proc devwidth {device count} {
+    global model_of length_of
+    return [devwidth_of $model_of($device) $length_of($device) $count]
 }
 
 proc has_pad {inst i side} {
@@ -215,6 +237,36 @@ proc gatestrap {inst side {x1 {}} {x2 {}}} {
     if {$x2 != {}} {set hi [expr {max($hi, $x2)}]}
     if {$hi - $lo < 0.5} {set hi [expr {$lo + 0.5}]}
     hwire m1 [pady $inst $side] $lo $hi 0.23
+}
+
+# One gate strap over neighbours whose pads may sit at different heights:
+# each keeps its own strap, joined by m1 jogs in the gaps between them.
+proc gatejoin {side insts} {
+    global G
+    set last [expr {[llength $insts] - 1}]
+    for {set k 0} {$k <= $last} {incr k} {
+        set inst [lindex $insts $k]
+        set lo {}
+        set hi {}
+        if {$k > 0} {
+            set lo [expr {($G([lindex $insts [expr {$k - 1}]],x2) + $G($inst,x1)) / 2}]
+        }
+        if {$k < $last} {
+            set next [lindex $insts [expr {$k + 1}]]
+            set hi [expr {($G($inst,x2) + $G($next,x1)) / 2}]
+            vwire m1 $hi [pady $inst $side] [pady $next $side] 0.23
+        }
+        gatestrap $inst $side $lo $hi
+    }
+}
+
+# y of the strap that gatejoin drew over x
+proc joined_y {side insts x} {
+    global G
+    foreach inst $insts {
+        if {$x < $G($inst,x2) + 0.3} {return [pady $inst $side]}
+    }
+    return [pady [lindex $insts end] $side]
 }
 
 # m2 track at y over the stripes i0, i0+step, ... of a device, with via1 on each
@@ -406,7 +458,10 @@ set bias_t [expr {$bias_y + $pad_bias + 0.53}]
 row [expr {$right_a - [rowwidth $bias_entries]}] $bias_y $bias_entries
 
 # fold rows in one n-well
-set pad_fold [expr {$finger(M2) / 2 + 0.32}]
+set pad_fold 0
+foreach device {M2 M3 M6 M9 M13 M14} {
+    set pad_fold [expr {max($pad_fold, $finger($device) / 2 + 0.32)}]
+}
 set well_b   [expr {$bias_t + 1.2}]
 set fold_a   [expr {$well_b + 0.53 + $pad_fold}]
 set well_m   [expr {$fold_a + $pad_fold + 0.53}]
@@ -427,7 +482,6 @@ set x_ncas  [stripe M13 0]
 set x_nsink [gate M4 0]
 set x_vssb  [expr {($G(M11,x2) + $G(M12,x1)) / 2}]
 set x_vbn   [gate M11 0]
-set jog_x   [expr {$G(M7,x2) + 1.0}]
 
 # -----------------------------------------------------------------------------
 # Wiring: input block
@@ -446,7 +500,7 @@ foreach part {a b} {
     track M1$part $din_y 1 2 {} [stripe M18$part 0]
     track M18$part $din_y 0 2
     track M1$part $vss_y 0 2
-    lappend rails_right [list $vss_y [stripe M1$part $G(M1$part,nf)]]
+    lappend rails_right [list $vss_y [stripe M1$part 0]]
     track M18$part $cy 1 2 {} $x_fold
     via2 $x_fold $cy
 }
@@ -492,18 +546,19 @@ hwire m2 $vss_sink_y [stripe DS1 0] [stripe DS2 1]
 lappend rails_left  [list $vss_sink_y [stripe DS1 0]]
 lappend rails_right [list $vss_sink_y [stripe DS2 1]]
 track M5a $nsink_y 1 2 {} [stripe M5b 1]
-track M5b $nsink_y 1 2
+track M5b $nsink_y 1 2 $x_nsink $x_nsink
 via2 $x_nsink $nsink_y
 via2 $x_vssb $vss_sink_y
 track M8 $nb1_y 1 2 $x_nb1 $x_nb1
 via2 $x_nb1 $nb1_y
 
 # vbn: one strap over M5 and M8, to the left edge and up to M11
-gatestrap M5a 1 {} [gate M5b [expr {$G(M5b,nf) - 1}]]
+gatejoin 1 {M5a M8 M5b}
 set vbn_y [pady M5a 1]
+set vbn_riser_y [joined_y 1 {M5a M8 M5b} $x_vbn]
 via1 [gate M5a 0] $vbn_y h h
 hwire m2 $vbn_y -0.6 [gate M5a 0]
-via12 $x_vbn $vbn_y 0 0.45
+via12 $x_vbn $vbn_riser_y 0 0.45
 
 # -----------------------------------------------------------------------------
 # Wiring: bias row
@@ -515,14 +570,13 @@ hwire m2 $bias_y $x_pfold [stripe M7 0]
 via2 $x_pfold $bias_y
 via12 [stripe M7 1] [expr {$bias_y - 1.5}] 0 -0.45 v
 set vbnc_y [pady M7 1]
-gatestrap M7 1 [expr {$G(M7,x1) - 1.6}] $jog_x
-vwire m1 $jog_x [pady M10 1] $vbnc_y 0.23
-gatestrap M10 1 $jog_x
+gatejoin 1 {M7 M10}
+gatestrap M7 1 [expr {$G(M7,x1) - 1.6}]
 via1 [expr {$G(M7,x1) - 1.6}] $vbnc_y h h
 hwire m2 $vbnc_y -0.6 [expr {$G(M7,x1) - 1.6}]
 
 # M10: pcas over the row to its riser, nb2 to M11
-set pcas_y [expr {$bias_y + 2.2}]
+set pcas_y [expr {max([pady M10 1], [pady M11 1], [pady M12 1]) + 0.6}]
 via1 [stripe M10 0] [expr {$bias_y + 0.5}]
 vwire m2 [stripe M10 0] [expr {$bias_y + 0.5}] $pcas_y
 hwire m2 $pcas_y [expr {[stripe M10 0] - 0.2}] $x_pcas
@@ -602,8 +656,9 @@ track M2b $fold_b_y 1 2 {} $x_fold
 via2 $x_fold $fold_b_y
 track M6 $pfold_y 0 2 {} $x_pfold
 via2 $x_pfold $pfold_y
-gatestrap M2b 1 [gate M6 0]
-via12 $x_pfold [pady M2b 1] 0 -0.45
+gatejoin 1 {M6 M2b}
+set pfold_top [joined_y 1 {M6 M2b} $x_pfold]
+via12 $x_pfold $pfold_top 0 -0.45
 
 # M9 diode: pcas
 via1 [stripe M9 0] $fold_b
@@ -638,13 +693,13 @@ hwire m2 $vbp_y [gate M14 0] [expr {$outer_r + 0.6}]
 vwire m3 $x_fold [expr {$row_a - 0.2}] [expr {$fold_b_y + 0.2}]
 vwire m3 $x_vdd [expr {[pady M18a -1] + 0.25}] [expr {$vdd_b_y + 0.2}]
 vwire m3 $x_csa [expr {$out_y - 0.2}] [expr {$out_a_y + 0.2}]
-vwire m3 $x_pfold [expr {$bias_y - 0.2}] [expr {[pady M2b 1] - 0.25}]
+vwire m3 $x_pfold [expr {$bias_y - 0.2}] [expr {$pfold_top - 0.25}]
 vwire m3 $x_pcas [expr {$pcas_y - 0.2}] [expr {$fold_b + 0.2}]
 vwire m3 $x_ncas [expr {$bias_y - 0.2}] [expr {$fold_b + 1.75}]
 vwire m3 $x_nb1 [expr {$nb1_y - 0.2}] [expr {$bias_y - 1.75}]
 vwire m3 $x_nsink [expr {$nsink_y - 0.2}] [expr {$bias_y - 1.3}]
 vwire m3 $x_vssb [expr {$vss_sink_y - 0.2}] [expr {$bias_y + 0.2}]
-vwire m3 $x_vbn [expr {$vbn_y + 0.25}] [expr {$vbn_top - 0.25}]
+vwire m3 $x_vbn [expr {$vbn_riser_y + 0.25}] [expr {$vbn_top - 0.25}]
 
 # -----------------------------------------------------------------------------
 # Taps, rails and well
