@@ -398,7 +398,7 @@ proc halves {count} {
 }
 
 # Places a row from x; each entry is instance, device, fingers, gap before it
-proc row {x cy entries} {
+proc place_row {x cy entries} {
     global model_of finger length_of G
     foreach {inst device count gap} $entries {
         set x [expr {$x + $gap}]
@@ -424,10 +424,10 @@ set row_b   [expr {$row_a + 2 * $pad_in + 0.9}]
 lassign [halves $nf(M1)] count(M1a) count(M1b)
 lassign [halves $nf(M18)] count(M18a) count(M18b)
 foreach part {a b} cy [list $row_a $row_b] {
-    row [expr {$in_x + 0.6}] $cy [list M1$part M1 $count(M1$part) 0 \
+    place_row [expr {$in_x + 0.6}] $cy [list M1$part M1 $count(M1$part) 0 \
         M18$part M18 $count(M18$part) 0.6]
 }
-row [expr {$in_x - 0.8 + 0.145 - [devwidth M15 1]}] $row_a {M15 M15 1 0}
+place_row [expr {$in_x - 0.8 + 0.145 - [devwidth M15 1]}] $row_a {M15 M15 1 0}
 set block_l [expr {$G(M15,x1) - 0.8}]
 set block_t [expr {max([pady M1b 1], [pady M18b 1]) + 0.8}]
 
@@ -436,10 +436,10 @@ set pad_sink [expr {max($finger(M5), $finger(M8)) / 2 + 0.275}]
 set sink_y   [expr {$block_t + 0.53 + $pad_sink}]
 set sink_t   [expr {$sink_y + $pad_sink + 0.53}]
 lassign [halves $nf(M5)] count(M5a) count(M5b)
-set sink_r [row 0.4 $sink_y [list DS1 M5 1 0.6  M5a M5 $count(M5a) 0.6  M8 M8 $nf(M8) 0.6 \
+set sink_r [place_row 0.4 $sink_y [list DS1 M5 1 0.6  M5a M5 $count(M5a) 0.6  M8 M8 $nf(M8) 0.6 \
     M5b M5 $count(M5b) 0.6  DS2 M5 1 0.6]]
 
-# upper fold row: M2, dummies, M3
+# fold rows: M2 in two halves between dummies, M3 and M6 to M14 alongside
 lassign [halves $nf(M2)] count(M2a) count(M2b)
 set upper_a [list DP1 M2 1 0.6  M2a M2 $count(M2a) 0.6  DP2 M2 1 0.6  M3 M3 $nf(M3) 0.6]
 set upper_b [list DP3 M2 1 0.6  M6 M6 $nf(M6) 0.6  M2b M2 $count(M2b) 0.6  DP4 M2 1 0.6 \
@@ -455,9 +455,8 @@ foreach device {M4 M7 M10 M11 M12} {
 }
 set bias_y [expr {$sink_t + 0.53 + $pad_bias}]
 set bias_t [expr {$bias_y + $pad_bias + 0.53}]
-row [expr {$right_a - [rowwidth $bias_entries]}] $bias_y $bias_entries
+place_row [expr {$right_a - [rowwidth $bias_entries]}] $bias_y $bias_entries
 
-# fold rows in one n-well
 set pad_fold 0
 foreach device {M2 M3 M6 M9 M13 M14} {
     set pad_fold [expr {max($pad_fold, $finger($device) / 2 + 0.32)}]
@@ -467,8 +466,8 @@ set fold_a   [expr {$well_b + 0.53 + $pad_fold}]
 set well_m   [expr {$fold_a + $pad_fold + 0.53}]
 set fold_b   [expr {$well_m + 0.53 + $pad_fold}]
 set well_t   [expr {$fold_b + $pad_fold + 0.53}]
-row 0.4 $fold_a $upper_a
-set right_b [row 0.4 $fold_b $upper_b]
+place_row 0.4 $fold_a $upper_a
+set right_b [place_row 0.4 $fold_b $upper_b]
 
 # riser columns
 set x_csa   [expr {max($G(M3,x2), $G(M4,x2)) + 0.8}]
@@ -487,6 +486,7 @@ set x_vbn   [gate M11 0]
 # Wiring: input block
 # -----------------------------------------------------------------------------
 
+set din_rise [expr {0.3 * min($finger(M1), $finger(M18))}]
 foreach part {a b} {
     set cy $G(M1$part,cy)
     foreach side {1 -1} {
@@ -495,8 +495,8 @@ foreach part {a b} {
         gatestrap M18$part $side {} $x_vdd
         via12 $x_vdd [pady M18$part $side] 0 [expr {-0.45 * $side}]
     }
-    set din_y  [expr {$cy + 1.5}]
-    set vss_y  [expr {$cy - 1.5}]
+    set din_y  [expr {$cy + $din_rise}]
+    set vss_y  [expr {$cy - $din_rise}]
     track M1$part $din_y 1 2 {} [stripe M18$part 0]
     track M18$part $din_y 0 2
     track M1$part $vss_y 0 2
@@ -508,9 +508,9 @@ vwire m2 $in_x $ret_y [expr {[pady M1b 1] + 0.18}]
 
 # din of the two rows joined over M18, away from the in straps
 set x_din [gate M18a 0]
-via2 $x_din [expr {$row_a + 1.5}]
-via2 $x_din [expr {$row_b + 1.5}]
-vwire m3 $x_din [expr {$row_a + 1.5}] [expr {$row_b + 1.5}]
+via2 $x_din [expr {$row_a + $din_rise}]
+via2 $x_din [expr {$row_b + $din_rise}]
+vwire m3 $x_din [expr {$row_a + $din_rise}] [expr {$row_b + $din_rise}]
 
 # reset device: source on the spine, drain fb and gate rstg to the left edge
 set fb_y   [expr {$G(M15,cy) - 0.25}]
@@ -532,9 +532,10 @@ hwire m2 $tpn_y -0.6 $tpn_x
 # Wiring: sink row
 # -----------------------------------------------------------------------------
 
-set vss_sink_y [expr {$sink_y - 1.5}]
-set nsink_y    [expr {$sink_y + 0.3}]
-set nb1_y      [expr {$sink_y + 1.5}]
+set unit_sink  [expr {min($finger(M5), $finger(M8))}]
+set vss_sink_y [expr {$sink_y - 0.3 * $unit_sink}]
+set nsink_y    [expr {$sink_y + 0.06 * $unit_sink}]
+set nb1_y      [expr {$sink_y + 0.3 * $unit_sink}]
 foreach inst {DS1 DS2} {
     track $inst $vss_sink_y 0 1
     vwire m1 [gate $inst 0] $block_t [pady $inst -1] 0.3
@@ -568,7 +569,8 @@ via12 $x_vbn $vbn_riser_y 0 0.45
 via1 [stripe M7 0] $bias_y
 hwire m2 $bias_y $x_pfold [stripe M7 0]
 via2 $x_pfold $bias_y
-via12 [stripe M7 1] [expr {$bias_y - 1.5}] 0 -0.45 v
+set nb1_low [expr {$bias_y - 0.3 * $finger(M7)}]
+via12 [stripe M7 1] $nb1_low 0 -0.45 v
 set vbnc_y [pady M7 1]
 gatejoin 1 {M7 M10}
 gatestrap M7 1 [expr {$G(M7,x1) - 1.6}]
@@ -610,9 +612,10 @@ gatestrap M4 1 $x_ncas
 via12 $x_ncas [pady M4 1] 0 -0.45
 
 # M4: nsink down, csa_out up and to the right edge
-track M4 [expr {$bias_y - 1.5}] 0 2 $x_nsink
-via2 $x_nsink [expr {$bias_y - 1.5}]
-set out_y [expr {$bias_y + 1.5}]
+set nsink_top [expr {$bias_y - 0.3 * $finger(M4)}]
+track M4 $nsink_top 0 2 $x_nsink
+via2 $x_nsink $nsink_top
+set out_y [expr {$bias_y + 0.3 * $finger(M4)}]
 track M4 $out_y 1 2 {} [expr {$outer_r + 0.6}]
 via2 $x_csa $out_y
 
@@ -696,8 +699,8 @@ vwire m3 $x_csa [expr {$out_y - 0.2}] [expr {$out_a_y + 0.2}]
 vwire m3 $x_pfold [expr {$bias_y - 0.2}] [expr {$pfold_top - 0.25}]
 vwire m3 $x_pcas [expr {$pcas_y - 0.2}] [expr {$fold_b + 0.2}]
 vwire m3 $x_ncas [expr {$bias_y - 0.2}] [expr {$fold_b + 1.75}]
-vwire m3 $x_nb1 [expr {$nb1_y - 0.2}] [expr {$bias_y - 1.75}]
-vwire m3 $x_nsink [expr {$nsink_y - 0.2}] [expr {$bias_y - 1.3}]
+vwire m3 $x_nb1 [expr {$nb1_y - 0.2}] [expr {$nb1_low - 0.25}]
+vwire m3 $x_nsink [expr {$nsink_y - 0.2}] [expr {$nsink_top + 0.2}]
 vwire m3 $x_vssb [expr {$vss_sink_y - 0.2}] [expr {$bias_y + 0.2}]
 vwire m3 $x_vbn [expr {$vbn_riser_y + 0.25}] [expr {$vbn_top - 0.25}]
 
@@ -735,7 +738,7 @@ for {set col 0} {$col < 6} {incr col} {
 # Ports
 # -----------------------------------------------------------------------------
 
-pin in       m2 $in_x [expr {$tap_mid - 0.6}] 0.4 0.4
+pin in       m2 $in_x [expr {$tap_mid - 0.6}]
 pin fb       m2 -0.4 $fb_y
 pin rstg     m2 -0.4 $rstg_y
 pin tpn      m2 -0.4 $tpn_y
@@ -759,7 +762,6 @@ set errors [drc list count total]
 puts "csa: $errors DRC errors"
 foreach {rule boxes} [drc listall why] {
     puts "  [llength $boxes] x $rule, first at [lindex $boxes 0]"
-    if {[info exists env(CSA_DEBUG)]} {foreach b $boxes {puts "      $b"}}
 }
 file mkdir [file dirname $out_gds]
 gds write $out_gds
