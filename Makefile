@@ -7,7 +7,7 @@ PDK_ROOT  ?= /opt/pdk
 XSCHEMRC  := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS     := csa csa_return reset_ctrl tp_switch gm_cell cap_bank gain_stage out_follower bias
 NETLISTS  := $(CELLS:%=build/cells/%.spice)
-CONFIGS   := channel crossings
+CONFIGS   := channel crossings csa
 CROSSINGS := ss_cold_low ff_hot_low ff_hot_high
 CORNER    ?= tt
 BENCH     ?= channel
