@@ -297,9 +297,10 @@ box values 0 0 0 0
 # Cf and Ctest array
 # -----------------------------------------------------------------------------
 
-# Six by three units: Ctest (C3, C4) in the middle of the centre row, Cf (C1,
-# C2) either side, and a ring of dummies with both plates on vss. Every plate
-# is wired on m4; in, tpn and ret leave upwards through the column gaps.
+# Six by four units: Ctest (C3 to C6) as a square at the centre, Cf (C1, C2)
+# at opposite corners beside it, and dummies with both plates on vss filling
+# the rest. Every plate is wired on m4; in, tpn and ret leave upwards through
+# the column gaps.
 set unit_w   [expr {$cap_side + 1.86}]
 set unit_h   [expr {$cap_side + 0.4}]
 set gap_x    1.6
@@ -308,68 +309,92 @@ set pitch_x  [expr {$unit_w + $gap_x}]
 set pitch_y  [expr {$unit_h + $gap_y}]
 set array_x  1.2
 set array_y  1.5
-set centre_row {C2 C3 C4 C1}
 
-for {set col 0} {$col < 6} {incr col} {
-    for {set row 0} {$row < 3} {incr row} {
+# rows from the bottom, - for a dummy
+set array_map {
+    {-  -   -   -   -   -}
+    {-  -   C5  C6  C1  -}
+    {-  C2  C3  C4  -   -}
+    {-  -   -   -   -   -}
+}
+set columns [llength [lindex $array_map 0]]
+set rows    [llength $array_map]
+
+for {set row 0} {$row < $rows} {incr row} {
+    for {set col 0} {$col < $columns} {incr col} {
         set x [expr {$array_x + $col * $pitch_x}]
         set y [expr {$array_y + $row * $pitch_y}]
-        if {$row == 1 && $col >= 1 && $col <= 4} {
-            set name [lindex $centre_row [expr {$col - 1}]]
-        } else {
-            set name CD${col}_$row
-        }
+        set name [lindex $array_map $row $col]
+        set dummy($col,$row) [expr {$name eq "-"}]
+        if {$dummy($col,$row)} {set name CD${col}_$row}
         box values [r $x]um [r $y]um [r $x]um [r $y]um
         magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 $name w $cap_side l $cap_side
         set cap_x($name) $x
         set cap_y($name) $y
-        if {[string match CD* $name]} {
+        if {$dummy($col,$row)} {
             # top plate to bottom plate
             rect m4 [expr {$x + $cap_side}] [expr {$y + $unit_h / 2 - 0.4}] \
                 [expr {$x + $unit_w - 0.3}] [expr {$y + $unit_h / 2 + 0.4}]
-            if {$col < 5 && $row != 1} {
-                rect m3 [expr {$x + $unit_w - 0.1}] [expr {$y + 0.5}] \
-                    [expr {$x + $pitch_x + 0.1}] [expr {$y + $unit_h - 0.5}]
-            }
-            if {($col == 0 || $col == 5) && $row < 2} {
-                rect m3 [expr {$x + 0.5}] [expr {$y + $unit_h - 0.1}] \
-                    [expr {$x + $unit_w - 0.5}] [expr {$y + $pitch_y + 0.1}]
-            }
         }
     }
 }
 
-set array_r   [expr {$array_x + 6 * $pitch_x - $gap_x}]
-set array_t   [expr {$array_y + 3 * $pitch_y - $gap_y}]
-set row_mid   [expr {$array_y + $pitch_y + $unit_h / 2}]
-set chan_up   [expr {$array_y + 2 * $pitch_y - $gap_y / 2}]
+# bottom plates of neighbouring dummies joined on m3
+for {set row 0} {$row < $rows} {incr row} {
+    for {set col 0} {$col < $columns} {incr col} {
+        if {!$dummy($col,$row)} continue
+        set x [expr {$array_x + $col * $pitch_x}]
+        set y [expr {$array_y + $row * $pitch_y}]
+        if {$col < $columns - 1 && $dummy([expr {$col + 1}],$row)} {
+            rect m3 [expr {$x + $unit_w - 0.1}] [expr {$y + 0.5}] \
+                [expr {$x + $pitch_x + 0.1}] [expr {$y + $unit_h - 0.5}]
+        }
+        if {$row < $rows - 1 && $dummy($col,[expr {$row + 1}])} {
+            rect m3 [expr {$x + 0.5}] [expr {$y + $unit_h - 0.1}] \
+                [expr {$x + $unit_w - 0.5}] [expr {$y + $pitch_y + 0.1}]
+        }
+    }
+}
+
+set array_r   [expr {$array_x + $columns * $pitch_x - $gap_x}]
+set array_t   [expr {$array_y + $rows * $pitch_y - $gap_y}]
+set mid_low   [expr {$array_y + $pitch_y + $unit_h / 2}]
+set mid_high  [expr {$array_y + 2 * $pitch_y + $unit_h / 2}]
 set chan_down [expr {$array_y + $pitch_y - $gap_y / 2}]
+set chan_mid  [expr {$array_y + 2 * $pitch_y - $gap_y / 2}]
+set chan_up   [expr {$array_y + 3 * $pitch_y - $gap_y / 2}]
 set exit_y    [expr {$array_t + 1.45}]
 set strip_x   [expr {$unit_w - 0.26}]
 
-# ctmid: C3 bottom to C4 top
-hwire m4 $row_mid [expr {$cap_x(C3) + $strip_x}] [expr {$cap_x(C4) + 1.0}] 0.6
+# ctmid: C3 bottom to C4 top, ctmid2: C5 bottom to C6 top
+hwire m4 $mid_high [expr {$cap_x(C3) + $strip_x}] [expr {$cap_x(C4) + 1.0}] 0.6
+hwire m4 $mid_low [expr {$cap_x(C5) + $strip_x}] [expr {$cap_x(C6) + 1.0}] 0.6
 
-# in: C4 bottom to C1 top, and up the gap between them
+# in: C4 and C6 bottoms and C1 top, up the gap right of C4
 set in_x [expr {$cap_x(C4) + $unit_w + $gap_x / 2}]
-hwire m4 $row_mid [expr {$cap_x(C4) + $strip_x}] [expr {$cap_x(C1) + 1.0}] 0.6
-vwire m4 $in_x $row_mid $exit_y
+hwire m4 $mid_high [expr {$cap_x(C4) + $strip_x}] $in_x 0.6
+hwire m4 $mid_low [expr {$cap_x(C6) + $strip_x}] [expr {$cap_x(C1) + 1.0}] 0.6
+vwire m4 $in_x $mid_low $exit_y
 
-# tpn: C3 top, up the gap on its left
+# tpn: C5 and C3 tops, along the upper channel, up the gap left of C3
 set tpn_x [expr {$cap_x(C3) - $gap_x / 2}]
-hwire m4 $row_mid $tpn_x [expr {$cap_x(C3) + 1.0}]
-vwire m4 $tpn_x [expr {$row_mid - 0.2}] $exit_y
+vwire m4 [expr {$cap_x(C3) + 1.5}] $mid_low [expr {$chan_up + 0.2}]
+hwire m4 $chan_up $tpn_x [expr {$cap_x(C3) + 1.7}]
+vwire m4 $tpn_x [expr {$chan_up - 0.2}] $exit_y
 
 # ret: C2 bottom, along the upper channel, up the gap left of C2
 set ret_x [expr {$cap_x(C2) - $gap_x / 2}]
-vwire m4 [expr {$cap_x(C2) + $strip_x}] [expr {$row_mid + 1.0}] [expr {$chan_up + 0.2}]
+vwire m4 [expr {$cap_x(C2) + $strip_x}] [expr {$mid_high + 1.0}] [expr {$chan_up + 0.2}]
 hwire m4 $chan_up $ret_x [expr {$cap_x(C2) + $strip_x + 0.2}]
 vwire m4 $ret_x [expr {$chan_up - 0.2}] $exit_y
 
-# cfmid: C2 top to C1 bottom along the lower channel
-vwire m4 [expr {$cap_x(C2) + 1.5}] [expr {$chan_down - 0.2}] [expr {$row_mid - 0.5}]
-hwire m4 $chan_down [expr {$cap_x(C2) + 1.3}] [expr {$cap_x(C1) + $strip_x + 0.2}]
-vwire m4 [expr {$cap_x(C1) + $strip_x}] [expr {$chan_down - 0.2}] [expr {$row_mid - 1.0}]
+# cfmid: C2 top down the gap left of C5, along the lower channel to C1 bottom
+set cfmid_x [expr {$cap_x(C5) - $gap_x / 2}]
+vwire m4 [expr {$cap_x(C2) + 1.5}] [expr {$chan_mid - 0.2}] [expr {$mid_high - 0.5}]
+hwire m4 $chan_mid [expr {$cap_x(C2) + 1.3}] [expr {$cfmid_x + 0.2}]
+vwire m4 $cfmid_x [expr {$chan_down - 0.2}] [expr {$chan_mid + 0.2}]
+hwire m4 $chan_down [expr {$cfmid_x - 0.2}] [expr {$cap_x(C1) + $strip_x + 0.2}]
+vwire m4 [expr {$cap_x(C1) + $strip_x}] [expr {$chan_down - 0.2}] [expr {$mid_low - 1.0}]
 
 # dummies: m3 skirt along the bottom, down to the ring
 rect m3 $array_x -0.3 $array_r [expr {$array_y + 0.5}]
@@ -729,7 +754,7 @@ foreach rail $rails_right {
 }
 
 # dummy capacitors to the ring
-for {set col 0} {$col < 6} {incr col} {
+for {set col 0} {$col < $columns} {incr col} {
     set x [expr {$array_x + $col * $pitch_x + $unit_w / 2}]
     via12 $x 0 0 0.45 v
 }
