@@ -31,7 +31,7 @@ vc2  c2_a  0 0
 vc3  c3_a  0 0
 
 .control
-save v(xchannel.csa_out) v(in) v(xchannel.xloop.rstg)
+save v(xchannel.csa_out) v(in) v(xchannel.fb) v(xchannel.xloop.rstg)
 + @m.xchannel.xloop.xcsa.xm15.msky130_fd_pr__nfet_01v8[id]
 + @m.xchannel.xloop.xcsa.xm15.msky130_fd_pr__nfet_01v8[ibs]
 tran 10n 12u 0 50n
@@ -40,14 +40,17 @@ meas tran base find v(xchannel.csa_out) at=6.5u
 meas tran level find v(xchannel.csa_out) at=11u
 meas tran vgs find v(xchannel.xloop.rstg) at=11u
 meas tran vin find v(in) at=11u
+meas tran vfb find v(xchannel.fb) at=11u
 meas tran channel find @m.xchannel.xloop.xcsa.xm15.msky130_fd_pr__nfet_01v8[id] at=11u
 meas tran junction find @m.xchannel.xloop.xcsa.xm15.msky130_fd_pr__nfet_01v8[ibs] at=11u
 let step = level - base
 let gate_source = vgs - vin
+let drain_source = vfb - vin
 * channel current into in, less the source junction's current out of it
 let off_pa = abs(channel + junction) * 1e12
 echo "csa_step_v = $&step"
 echo "gate_source_v = $&gate_source"
+echo "drain_source_v = $&drain_source"
 echo "reset_off_pa = $&off_pa"
 .endc
 .end

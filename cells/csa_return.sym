@@ -17,6 +17,7 @@ B 5 -102.5 -32.5 -97.5 -27.5 {name=fb dir=inout}
 B 5 -102.5 -12.5 -97.5 -7.5 {name=ret dir=inout}
 B 5 -102.5 7.5 -97.5 12.5 {name=csa_out dir=inout}
 B 5 -102.5 27.5 -97.5 32.5 {name=rstg dir=inout}
+B 5 97.5 7.5 102.5 12.5 {name=pg dir=inout}
 B 5 97.5 -32.5 102.5 -27.5 {name=vdd dir=inout}
 B 5 97.5 -12.5 102.5 -7.5 {name=vss dir=inout}
 L 4 -100 -30 -80 -30 {}
@@ -31,3 +32,5 @@ L 4 80 -30 100 -30 {}
 T {vdd} 75 -36 0 1 0.2 0.2 {}
 L 4 80 -10 100 -10 {}
 T {vss} 75 -16 0 1 0.2 0.2 {}
+L 4 80 10 100 10 {}
+T {pg} 75 4 0 1 0.2 0.2 {}

@@ -18,6 +18,7 @@ B 5 97.5 -32.5 102.5 -27.5 {name=rstg dir=inout}
 B 5 97.5 -12.5 102.5 -7.5 {name=blank dir=inout}
 B 5 -102.5 -12.5 -97.5 -7.5 {name=vbn dir=inout}
 B 5 -102.5 7.5 -97.5 12.5 {name=vbp dir=inout}
+B 5 -102.5 27.5 -97.5 32.5 {name=pg dir=inout}
 B 5 97.5 7.5 102.5 12.5 {name=vdd dir=inout}
 B 5 97.5 27.5 102.5 32.5 {name=vss dir=inout}
 L 4 -100 -30 -80 -30 {}
@@ -34,3 +35,5 @@ L 4 80 10 100 10 {}
 T {vdd} 75 4 0 1 0.2 0.2 {}
 L 4 80 30 100 30 {}
 T {vss} 75 24 0 1 0.2 0.2 {}
+L 4 -100 30 -80 30 {}
+T {pg} -75 24 0 0 0.2 0.2 {}

@@ -59,9 +59,9 @@ iq      in     vss  pwl(0 0 {t_q1} 0 {t_q1+0.1n} {iq1} {t_q1+10n} {iq1} {t_q1+10
 * -----------------------------------------------------------------------------
 * front end and CR section
 * -----------------------------------------------------------------------------
-xcsa    in fb csa_out tpn rstg vbn vbp vbnc vbpc vddc vss csa
-vfb     csa_out fb 0
-xrc     rst rstg blank vbn vbp vdd vss reset_ctrl
+xcsa    in fb csa_out csa_out tpn rstg vbn vbp vbnc vbpc vddc vss csa
+xret    fb csa_out csa_out rstg pg vdd vss csa_return
+xrc     rst rstg blank vbn vbp pg vdd vss reset_ctrl
 xtp     tp rst vtph vtpl tpn vdd vss tp_switch
 
 xbank   n0 csa_out c0 c1 c2 c3 blank blank blank blank vref vss cap_bank
@@ -76,42 +76,45 @@ vcrb    crb    0    0
 * -----------------------------------------------------------------------------
 * loop copies, each on its own bias cell
 * -----------------------------------------------------------------------------
-* Each loop is broken by vp_LOOP from csa_out (a_LOOP) to fb (b_LOOP) with a
+* Each loop is broken by vp_LOOP from csa_out (a_LOOP) to ret (b_LOOP) with a
 * current source ip_LOOP into a_LOOP. Shared bias lines would couple the
-* injected signals between copies, so every copy has its own bias cell.
-.subckt fe_loop a b in rstg blank c0 c1 c2 c3 vtph vtpl vdd vss
+* injected signals between copies, so every copy has its own bias cell and
+* fb source gate pg; the reset gate of its own reset_ctrl is left unused.
+.subckt fe_loop a b fb in rstg blank c0 c1 c2 c3 vtph vtpl vdd vss
 iref    vss    irn  10u
 rref    irn    vss  10meg
 viref   irn    ir   0
 xbias   ir vbn vbp vbnc vbpc vref vdd vss bias
 csens   in     vss  0.3p
 ileak   in     vss  10p
-xcsa    in b a tpn rstg vbn vbp vbnc vbpc vdd vss csa
+xcsa    in fb b a tpn rstg vbn vbp vbnc vbpc vdd vss csa
+xret    fb b a rstg pg vdd vss csa_return
+xrc     vss rstg_own blank_own vbn vbp pg vdd vss reset_ctrl
 xtp     vdd vss vtph vtpl tpn vdd vss tp_switch
 xbank   n0 load c0 c1 c2 c3 blank blank blank blank vref vss cap_bank
 vload   a      load 0
 xgm     vref n0 n0 vbn vbp vdd vss gm_cell
 .ends fe_loop
 
-* reset open through 1 GH, codes 1 and 15
-lopen1  b_open1  in_open1  1e9
-xopen1  a_open1 b_open1 in_open1 vss vss vddl vss vss vss vtph vtpl vddl vss fe_loop
+* reset open, fb returned to in through 1 GH, codes 1 and 15
+lopen1  fb_open1 in_open1  1e9
+xopen1  a_open1 b_open1 fb_open1 in_open1 vss vss vddl vss vss vss vtph vtpl vddl vss fe_loop
 vp_open1  b_open1  a_open1  dc 0 ac 1
 ip_open1  0        a_open1  dc 0 ac 0
 
-lopen15 b_open15 in_open15 1e9
-xopen15 a_open15 b_open15 in_open15 vss vss vddl vddl vddl vddl vtph vtpl vddl vss fe_loop
+lopen15 fb_open15 in_open15 1e9
+xopen15 a_open15 b_open15 fb_open15 in_open15 vss vss vddl vddl vddl vddl vtph vtpl vddl vss fe_loop
 vp_open15 b_open15 a_open15 dc 0 ac 1
 ip_open15 0        a_open15 dc 0 ac 0
 
 * reset on, blank high, all 15 units on csa_out
-xreset  a_reset b_reset in_reset vddl vddl vddl vddl vddl vddl vtph vtpl vddl vss fe_loop
+xreset  a_reset b_reset fb_reset in_reset vddl vddl vddl vddl vddl vddl vtph vtpl vddl vss fe_loop
 vp_reset  b_reset  a_reset  dc 0 ac 1
 ip_reset  0        a_reset  dc 0 ac 0
 
 * closed-loop output resistance at the code-15 load
-lrout   b_rout in_rout 1e9
-xrout   a_rout b_rout in_rout vss vss vddl vddl vddl vddl vtph vtpl vddl vss fe_loop
+lrout   fb_rout in_rout 1e9
+xrout   a_rout b_rout fb_rout in_rout vss vss vddl vddl vddl vddl vtph vtpl vddl vss fe_loop
 vp_rout   b_rout   a_rout   0
 iz_rout   0        a_rout   dc 0 ac 1
 
@@ -123,7 +126,7 @@ xbiasg  irg vbng vbpg vbncg vbpcg vrefg vddl vss bias
 * the inductor is a short for the DC sweeps
 vgin    gsrc   0    0.55
 lgin    gsrc   gin  1e9
-xcsag   gin gout gout tpng vss vbng vbpg vbncg vbpcg vddl vss csa
+xcsag   gin gout gout gout tpng vss vbng vbpg vbncg vbpcg vddl vss csa
 ctpg    tpng   vss  60f
 
 * -----------------------------------------------------------------------------
