@@ -40,21 +40,21 @@ build/cells/%.spice: cells/%.sch cells/%.sym
 # -----------------------------------------------------------------------------
 
 # whole channel at typical: the main function from power-up
-channel: netlists
+channel: netlists layout
 	signoff sim signoff/channel.toml channel --corner tt
 
 # one bench at one corner: make bench BENCH=peaking CORNER=ss_cold_low
-bench: netlists
+bench: netlists layout
 	signoff sim signoff/$(CONFIG).toml $(BENCH) --corner $(CORNER)
 
 # block benches at one corner
-blocks: netlists
+blocks: netlists layout
 	@for block in $(BLOCKS); do \
 	  signoff sim signoff/$(CONFIG).toml $$block --corner $(CORNER) || exit 1; \
 	done
 
 # test-pulse pin step at typical, written to benches/trim.inc
-trim: netlists
+trim: netlists layout
 	signoff sim signoff/channel.toml trim --corner tt
 	cp build/signoff/channel.sim.trim/spec/trim/tt/trim.inc benches/trim.inc
 

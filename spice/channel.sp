@@ -19,12 +19,9 @@ xtp     tp rst vtph vtpl tpn vdd vss tp_switch
 xshaper csa_out shaped c0 c1 c2 c3 rst blank vref vbn vbp vdd vss shaper
 xfollow shaped out vbp vdd vss out_follower
 
-* wire loads
-cw_in      in      vss 20f
-cw_csa_out csa_out vss 20f
+* wire loads between blocks; the drawn csa brings its own
 cw_fb      fb      vss 5f
 cw_pg      pg      vss 10f
-cw_tpn     tpn     vss 2f
 cw_rstg    rstg    vss 10f
 cw_blank   blank   vss 50f
 cw_shaped  shaped  vss 10f
