@@ -3,9 +3,11 @@
 * leakage.sp  --  reset switch off current
 * =============================================================================
 .option num_threads=1
-.option rshunt=1e12
-* junction gmin well under the femtoamperes read here
 .option gmin=1e-15
+* The shunt that every bench puts on each node for the series MIM midpoints
+* would read here as about 1 pA into in, so it is raised to 1e15 ohm, which
+* adds about 1 fA; gmin is lowered for the same reason.
+.option rshunt=1e15
 
 * -----------------------------------------------------------------------------
 * Schedule: reset, then 45000 e- lifts csa_out by five full-scale steps
@@ -30,25 +32,55 @@ vc1  c1_a  0 {vdd}
 vc2  c2_a  0 0
 vc3  c3_a  0 0
 
+* -----------------------------------------------------------------------------
+* Copy held at the levels of the fifth step
+* -----------------------------------------------------------------------------
+* The drawn csa has no device names to probe, so a second channel with its
+* loop open has in and ret held by sources at the levels that the first one
+* reaches, and the source on in reads every DC current that the csa sends
+* into in: the reset device's channel and junctions and the input's gate.
+xhold inh outh irefh c0 c1 c2 c3 rsth tph vtph vtpl fbh reth csah vdd 0 channel_loop
+xrh   irefh 0 reference
+xdrh  rsth_a rsth vdrv 0 pin_driver
+xdth  tph_a tph vdrv 0 pin_driver
+vrsth rsth_a 0 0
+vtph2 tph_a 0 {vdd}
+vinh  inh 0 0.5
+vreth reth 0 0.5
+clh   outh 0 2p
+
 .control
-save v(xchannel.csa_out) v(in) v(xchannel.fb) v(xchannel.xloop.rstg)
-+ @m.xchannel.xloop.xcsa.xm15.msky130_fd_pr__nfet_01v8[id]
-+ @m.xchannel.xloop.xcsa.xm15.msky130_fd_pr__nfet_01v8[ibs]
+save v(xchannel.csa_out) v(in) v(xhold.rstg) v(inh) v(fbh) i(vinh)
+
+* levels 4 us after the charge
 tran 10n 12u 0 50n
-* baseline before the charge, level and currents 4 us after it
+foreach name base level vin
+  let $name = -1e30
+end
 meas tran base find v(xchannel.csa_out) at=6.5u
 meas tran level find v(xchannel.csa_out) at=11u
-meas tran vgs find v(xchannel.xloop.rstg) at=11u
 meas tran vin find v(in) at=11u
-meas tran vfb find v(xchannel.fb) at=11u
-meas tran channel find @m.xchannel.xloop.xcsa.xm15.msky130_fd_pr__nfet_01v8[id] at=11u
-meas tran junction find @m.xchannel.xloop.xcsa.xm15.msky130_fd_pr__nfet_01v8[ibs] at=11u
+set failed = 0
+foreach name base level vin
+  if $name < -1e29
+    echo "measurement $name failed"
+    set failed = 1
+  end
+end
+if $failed = 1
+  quit 1
+end
+
+* the copy at those levels, reset open
 let step = level - base
-let gate_source = vgs - vin
-let drain_source = vfb - vin
-* channel current into in, less the source junction's current out of it
-let off_pa = abs(channel + junction) * 1e12
-echo "csa_step_v = $&step"
+set step = "$&step"
+alter vinh dc = $&vin
+alter vreth dc = $&level
+op
+let gate_source = v(xhold.rstg) - v(inh)
+let drain_source = v(fbh) - v(inh)
+let off_pa = abs(i(vinh)) * 1e12
+echo "csa_step_v = $step"
 echo "gate_source_v = $&gate_source"
 echo "drain_source_v = $&drain_source"
 echo "reset_off_pa = $&off_pa"
