@@ -11,7 +11,7 @@ CONFIGS   := channel crossings csa
 CROSSINGS := ss_cold_low ff_hot_low ff_hot_high
 CORNER    ?= tt
 BENCH     ?= channel
-BLOCKS    := bias front_end out_follower shaper_section
+BLOCKS    := bias front_end csa out_follower shaper_section
 
 # a corner of the crossings is simulated through their configuration
 CONFIG    ?= $(if $(filter $(CORNER),$(CROSSINGS)),crossings,channel)
@@ -47,10 +47,10 @@ channel: netlists layout
 bench: netlists layout
 	signoff sim signoff/$(CONFIG).toml $(BENCH) --corner $(CORNER)
 
-# block benches at one corner
-blocks: netlists layout
+# block benches at one corner, on the schematic because they probe devices
+blocks: netlists
 	@for block in $(BLOCKS); do \
-	  signoff sim signoff/$(CONFIG).toml $$block --corner $(CORNER) || exit 1; \
+	  signoff sim signoff/$(CONFIG).toml $$block --corner $(CORNER) --schematic || exit 1; \
 	done
 
 # test-pulse pin step at typical, written to benches/trim.inc
