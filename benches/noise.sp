@@ -49,6 +49,18 @@ vc3  c3_a  0 0
 set wr_singlescale
 set wr_vecnames
 
+* The 1 GH return makes the transient's first steps stiff (ngspice stopped at
+* 1.4 ps at ff, 85 C, 1.62 V), so the transient, which releases the reset
+* and needs no return, runs with 1 MH: still open above 10 kHz, where the
+* pulse lies, and its ring with Cf is slower than the record.
+alter lreturn = 1e6
+save v(out) v(csa)
+tran 5n 14u 0 20n
+alter lreturn = 1e9
+save all
+wrdata wave.txt v(out)
+echo "charge $&tq1 $&events 2" > schedule.txt
+
 * reset baseline, then the open-reset operating point
 op
 let baseline = v(csa)
@@ -63,11 +75,5 @@ echo "$&csa_op $baseline" >> op.txt
 noise v(out) iq dec 20 1k 100meg
 setplot previous
 wrdata noise.txt onoise_spectrum
-
-alter vopen dc = 0
-save v(out)
-tran 5n 14u 0 20n
-wrdata wave.txt v(out)
-echo "charge $&tq1 $&events 2" > schedule.txt
 .endc
 .end
