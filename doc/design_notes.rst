@@ -3,10 +3,12 @@ Spectroscopy Channel: Design Notes
 =====================================
 
 Each note gives a design failure met while the channel was brought up on
-transistors, its cause and its fix. Figures come from the schematic in
-ngspice, from the run named in each note. Runs named ``sim.tcl`` were made
-with ``scripts/sim.tcl`` at the corner given; runs named ``signoff`` are
-``signoff run signoff/channel.toml``.
+transistors, its cause and its fix. Figures come from ngspice, from the run
+named in each note, and from the schematic unless the note says extracted.
+Runs named ``sim.tcl`` were made with the deck runner that the project had
+in its first step, at the corner given. Runs named ``signoff sim`` are
+``signoff sim CONFIG BENCH --corner NAME`` of one bench, and runs named
+``signoff`` are a whole ``signoff run`` of the configuration named.
 
 1 Shaper offset and the end of blank
 ====================================
@@ -231,3 +233,183 @@ transconductance. One cell of each kind then serves every section. The CSA
 drives twice the plan's load, up to 7.5 pF at code 15, which the kept front
 end carries with a closed-loop output resistance of 14 kohm at tt (block
 bench).
+
+7 Reset return
+==============
+
+The reset first returned ``in`` to ``csa_out``, so the baseline sat at the
+input device's gate voltage (0.54 V at tt, 0.63 V at ss and -20 C). At the
+crossings with low passives five stacked steps then clipped (-37 % at
+ss_cold_low, -11 % at ff_hot_low). The reset now returns ``in`` to ``fb``,
+which ``csa_return`` holds above ``csa_out`` by a shift I x R. R is three
+170 kohm res_high_po units with 3 pF of MIM across it. The fb source is a
+pfet_01v8_lvt of 24/16 in weak inversion, mirrored from ``reset_ctrl``. There
+an OTA holds a node at the replica's level, and a follower sources
+(V_replica - vdd/4) through three units matched to R. The baseline is then
+vdd/4 plus the input device's offset from its replica, so it follows neither
+the poly corner nor iref. At 1.98 V the shift current falls to 76 to
+100 nA, because vdd/4 comes close to the replica level. A ratio of vdd was
+chosen as the target because the output's headroom scales with vdd and a
+resistor ratio has no corner.
+
+The following table gives the headroom budget at the two crossings at
+1.62 V with low passives, from the csa bench (``signoff sim``, schematic)
+and an operating-point deck.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Item
+     - Budget
+     - ss_cold_low
+     - ff_hot_low
+   * - Reset baseline of csa_out
+     - at most 0.38 V, at least 0.25 V
+     - 0.346 V
+     - 0.333 V
+   * - Five steps and 16 us of leakage ramp
+     - 0.87 V
+     - 0.842 V
+     - 0.837 V
+   * - Reset pedestal
+     - at most 40 mV
+     - 31.0 mV
+     - 28.6 mV
+   * - Output top, fold less Vdsat of the cascode
+     - at least 1.34 V, 1.23 V
+     - 1.380 V
+     - 1.312 V
+   * - fb at the fifth step
+     - at most 1.56 V
+     - 1.494 V
+     - 1.335 V
+   * - Loss of the fb current at the fifth step
+     - about 3 %
+     - 7.5 %
+     - 2.2 %
+
+The open-loop gain of the CSA falls to 1500 at 1.329 V at ss_cold_low and
+at 1.248 V at ff_hot_low (front-end block bench), so by that reading the
+top is 11 mV under the budget at ss_cold_low. The fifth step still lands
+within 1 % at every corner. The fb source loses 7.5 % of its current at
+ss_cold_low, more than the plan's 3 %, and the row holds with it.
+
+The following failures were met on the way.
+
+* A regular pfet as the mirror master needed 1.02 V of source-gate voltage
+  for 0.4 uA at ss and -20 C, so the follower went into triode and its node
+  fell 0.12 V short. An lvt device fixed it.
+* A wide lvt mirror (W/L 30) sat at 78 to 140 mV at ff and 85 C, and the
+  copy into fb ran 25 to 50 % high. Long devices at W/L 1.5 (24/16) bring
+  the ratio error to 1 to 4 %.
+* The reset-on margin fell to 52.9 deg at ss_cold and 53.7 deg at
+  ss_cold_low. It was 58.8 deg with a short in place of R and 64.6 deg with
+  the fb source removed, so the cause is the lower resting level of
+  csa_out, not R; more MIM across R made it worse (48.8 deg with 30 pF).
+  The reset-on compensation was raised from 1.8 to 3 pF, which gives 60.5
+  and 62.3 deg.
+* A single 0.84 um replica gave a baseline sigma of 16 to 17 mV over five
+  mismatch samples. A four-finger replica and the long mirror bring it to
+  9.7 mV at ss_cold_low and 8.3 mV at ff_hot_low.
+* The front-end block bench fed every loop copy from one shift line, which
+  coupled the injected loops and gave a phase of 388 deg. Each copy now has
+  its own ``reset_ctrl``.
+
+8 Test pulse at the crossings
+=============================
+
+The test charge follows the thin-oxide capacitor in tp_switch, which must
+stay inverted over the whole pin step. With a 0.79 V step the high level
+left it only 0.73 V of gate drive at ss and 1.62 V, near the lvt threshold,
+and the test pulse read -8.8 % at ss_cold_low and -3.6 % at ss_cold
+(``signoff sim``, testpulse). Ctest is now two series pairs in parallel, so
+the same charge needs half the node swing and the pin step falls to
+0.44 V. The following table gives the test pulse against an equal detector
+charge before and after, with the trim redone at tt each time
+(``signoff sim``, schematic).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Ctest
+     - ss_cold
+     - ff_hot
+     - ss_cold_low
+     - ff_hot_low
+     - ff_hot_high
+   * - one series pair, step 0.79 V
+     - -3.6 %
+     - -4.2 %
+     - -8.8 %
+     - -5.9 %
+     - +5.4 %
+   * - two series pairs, step 0.44 V
+     - +2.5 %
+     - -4.2 %
+     - -4.1 %
+     - -5.4 %
+     - +4.8 %
+
+The passive corners alone move the test pulse by -4.7 and +4.0 % at tt,
+more than the plan's one fifth of the MIM spread predicts. A PMOS in
+accumulation (gate on the MIM node, well and diffusions on the switched
+node) was tried as the series capacitor and gave -28.7 % at ff_hot_low, so
+it was dropped.
+
+9 Layout of the CSA
+===================
+
+The following failures were met while ``layout/csa.tcl`` was written.
+
+* A kit device's gate pad left unconnected fails the met1 minimum area
+  (0.29 x 0.23 um on the reset device). Every pad is strapped.
+* Magic names each generated device cell by a hash of its parameters and
+  redraws into an existing cell of that name, so a resized device could
+  overwrite another. The script predicts the name, breaks a clash with a
+  spare parameter and checks the drawn width.
+* Magic exits 0 after a Tcl error, so ``make layout`` deletes the GDS first
+  and then requires both the GDS and a clean DRC line in the log.
+* Magic keeps one contact type in each place, so via1 and via2 are
+  staggered, and via pads on stripes 0.48 um apart broke metal-1 spacing
+  until each pad was stretched along its stripe.
+* With an odd finger count of the input device, the vss rail started on a
+  drain stripe. The rails now start on the first stripe.
+
+The extracted Ctest/Cf ratio is 2.117 against the schematic's 2.000, from
+the plates' fringe and from 3.9 fF on the Cf midpoint, which crosses the
+array between two corners. The test-pulse trim is made on the extracted
+amplifier and absorbs it.
+
+10 Benches
+==========
+
+The pulse measurement now fails when its baseline moves by more than 1 %
+of the amplitude over the microsecond before a charge. That check found
+pulses read on moving baselines in several benches:
+
+* The noise bench's charge landed on a baseline still rising by 98 mV, so
+  ENC read 113 e- at tt instead of 135 e-. Its transient now releases the
+  reset and fires 6 us later.
+* The channel bench fired 2 us after the reset at code 1. With mismatch the
+  output was still moving by up to 11.5 mV per microsecond there, as it
+  recovers from blank (``signoff sim``, channel, tt, five samples). The
+  code-1 charges now come 5 us after the reset, the code-15 charge 16 us
+  after and the code-15 test pulse 34 us after its charge, which the
+  slowest crossing (ff_hot_high) needs.
+* The test pulse came 5 us after the detector charge, on its tail at
+  ff_hot_high; the linearity and peaking charges likewise. They are now
+  spaced 10 us and 8 us apart and wait 10 us and 5 us after the reset.
+
+The noise bench stopped at ss_cold_low with 'timestep too small', and at
+ff_hot_low once its transient was reordered. The cause is the 1 GH return
+from fb to in, whose companion model makes the transient's first steps
+stiff; without it the transient runs. The transient, which releases the
+reset and needs no return, now runs with 1 MH, which is still open above
+10 kHz and rings with Cf far slower than the record.
+
+The leakage bench probed the reset device by name, which the extracted
+netlist does not keep. It now holds a second channel with its loop open at
+the levels of the fifth step and reads the DC current that the csa sends
+into ``in``. The shunt that every bench puts on each node read there as
+1.09 pA at tt on its own (twice V/R at ``in``), so this bench raises it to
+1e15 ohm.
