@@ -397,8 +397,9 @@ pulses read on moving baselines in several benches:
   after and the code-15 test pulse 34 us after its charge, which the
   slowest crossing (ff_hot_high) needs.
 * The test pulse came 5 us after the detector charge, on its tail at
-  ff_hot_high; the linearity and peaking charges likewise. They are now
-  spaced 10 us and 8 us apart and wait 10 us and 5 us after the reset.
+  ff_hot_high, and now comes 10 us after it. The linearity charges are now
+  8 us apart, the first 10 us after the reset, and the peaking bench fires
+  5 us after the reset at code 1 and 16 us after it at code 15.
 
 The noise bench stopped at ss_cold_low with 'timestep too small', and at
 ff_hot_low once its transient was reordered. The cause is the 1 GH return
