@@ -10,8 +10,8 @@
 * -----------------------------------------------------------------------------
 * Each code change is made under rst. The charge after a change to code 1
 * comes 5 us after rst falls and the one after the change to code 15 comes
-* 16 us after, once the output has recovered from blank at the slowest
-* corner; a stale plate would still show there as a baseline tens of
+* 20 us after, once the output has recovered from blank and the leakage's
+* baseline shift has built up at the slowest corner; a stale plate would still show there as a baseline tens of
 * millivolts off. The code-15 test pulse waits 34 us for the charge's tail.
 .param vdd_ramp  = 10u
 .param electrons = 9000
@@ -22,12 +22,12 @@
 .param reset2    = 30u
 .param code2     = 31u
 .param release2  = 32u
-.param charge2   = 48u
-.param pulse2    = 82u
-.param reset3    = 107u
-.param code3     = 108u
-.param release3  = 109u
-.param charge3   = 114u
+.param charge2   = 52u
+.param pulse2    = 86u
+.param reset3    = 111u
+.param code3     = 112u
+.param release3  = 113u
+.param charge3   = 118u
 .csparam events = {electrons}
 .csparam tq1 = {charge1 + 5n}
 .csparam tp1 = {pulse1}
@@ -64,7 +64,7 @@ vc3  c3_a  0 pwl(0 0 {code2} 0 {code2+1n} {vdd} {code3} {vdd} {code3+1n} 0)
 set wr_singlescale
 set wr_vecnames
 save v(out)
-tran 10n 117u 0 20n uic
+tran 10n 121u 0 20n uic
 wrdata wave.txt v(out)
 echo "charge $&tq1 $&events 1" > schedule.txt
 echo "pulse $&tp1 $&events 1" >> schedule.txt

@@ -17,7 +17,7 @@
 .param reset2    = 14u
 .param code2     = 15u
 .param release2  = 17u
-.param charge2   = 33u
+.param charge2   = 37u
 .csparam events = {electrons}
 .csparam tq1 = {charge1 + 5n}
 .csparam tq2 = {charge2 + 5n}
@@ -46,7 +46,7 @@ vc3  c3_a  0 pwl(0 0 {code2} 0 {code2+1n} {vdd})
 set wr_singlescale
 set wr_vecnames
 save v(out)
-tran 5n 53u 0 20n
+tran 5n 57u 0 20n
 wrdata wave.txt v(out)
 echo "charge $&tq1 $&events 1" > schedule.txt
 echo "charge $&tq2 $&events 15" >> schedule.txt

@@ -393,13 +393,15 @@ pulses read on moving baselines in several benches:
 * The channel bench fired 2 us after the reset at code 1. With mismatch the
   output was still moving by up to 11.5 mV per microsecond there, as it
   recovers from blank (``signoff sim``, channel, tt, five samples). The
-  code-1 charges now come 5 us after the reset, the code-15 charge 16 us
+  code-1 charges now come 5 us after the reset, the code-15 charge 20 us
   after and the code-15 test pulse 34 us after its charge, which the
-  slowest crossing (ff_hot_high) needs.
+  slowest corners (ss_cold and ff_hot_high) need. At code 15 the 10 pA
+  leakage shifts the output baseline by about 30 mV, and that shift builds
+  up with the shaper's own response once blank ends.
 * The test pulse came 5 us after the detector charge, on its tail at
   ff_hot_high, and now comes 10 us after it. The linearity charges are now
   8 us apart, the first 10 us after the reset, and the peaking bench fires
-  5 us after the reset at code 1 and 16 us after it at code 15.
+  5 us after the reset at code 1 and 20 us after it at code 15.
 
 The noise bench stopped at ss_cold_low with 'timestep too small', and at
 ff_hot_low once its transient was reordered. The cause is the 1 GH return
