@@ -416,3 +416,71 @@ the levels of the fifth step and reads the DC current that the csa sends
 into ``in``. The shunt that every bench puts on each node read there as
 1.09 pA at tt on its own (twice V/R at ``in``), so this bench raises it to
 1e15 ohm.
+
+11 Shaper at the crossings
+==========================
+
+The landed shaper meets its rows at tt, ss_cold and ff_hot but not at the
+crossings (``signoff``, crossings, with the extracted csa). The output
+rests near 1.18 V at ss_cold_low, so a 9000 e- pulse at 285 mV/fC clips
+under the follower and the INL is 2.5 %. The peaking time at code 1 is
+0.696 us at ff_hot_high, because the sections' Gm falls with temperature
+while the passives at their high corner already lengthen the time
+constant. The chain from the CR node to ``out`` is DC-coupled with a gain
+of about 15, and with mismatch the output's resting level spreads by about
+0.2 V rms at tt (``signoff sim``, channel, tt, five samples), which takes
+one of five samples at ss_cold out of the gain window.
+
+A revision of the shaper's cells was designed and benched at all six
+corners but is not in the design, because it moves the code-1 gain out of
+the window at two corners where the landed shaper meets it. It has a
+buffered, degenerated NMOS mirror in the gm_cell (offset 0.06 mV at tt,
+noise factor 8.3 against 15.4), ``vref`` copied from the gm_cell's mirror
+node (0.35 V at ss_cold_low, 0.75 V at ff_hot_high), a gain stage with a
+60/1 lvt pair and compensated feedback, and a follower with a low-Vdsat
+source whose linear top is 1.50 V at ss, -20 C, 1.62 V. With it the INL is
+0.41 % at ss_cold_low (0.21 to 0.61 % over five samples), the output
+offset sigma about 30 mV, and code 1 peaks at 0.3754 us at ss_cold_low and
+0.6248 us at ff_hot_high (``signoff sim``, peaking). The channel bench then
+reads a code-1 gain of 194.9 mV/fC at ss_cold and 315.4 mV/fC at ff_hot
+against 211 and 283 mV/fC at code 15, two and three misses. The code-1
+gain departs from the code-2 gain by -4 to +6 % over the passive corners,
+because the gm_cell and gain-stage parasitics do not scale with the bank,
+and the front end's charge gain already spans about 1.5 over the cap
+corners. The series 3 x 3 um MIM units of Cf move by +18 and -16 % at the
+cap corners, since the kit's width term adds to the area term on so small
+a unit, so the gain window has little room for anything else.
+
+The peaking time at code 15 was tried three times on that revision, each
+run as ``signoff sim signoff/crossings.toml peaking`` at ss_cold_low and
+ff_hot_high. The window is 5.625 to 9.375 us.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Change
+     - ss_cold_low
+     - ff_hot_high
+   * - 0
+     - landed design
+     - 5.05 us
+     - 9.52 us
+   * - 1
+     - Gm resistor 0.5 um wide, 1 uA tails
+     - 5.450 us
+     - 9.798 us
+   * - 2
+     - Gm resistor 1 um wide, 1.66 uA tails
+     - 5.347 us
+     - 9.719 us
+   * - 3
+     - Gm resistor 2 um wide, in two halves over an n-well tied to their
+       midpoint
+     - 5.383 us
+     - 9.699 us
+
+The passive corners alone move the time constant by 1.61 to 1.62 and
+temperature and process by another 1.12, against the window's 1.67. The
+row stays open with these figures. Attempt 3 also lowered the code-1 gain
+by 9 %, and a 1.5 um resistor gave 5.296 and 9.560 us.
