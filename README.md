@@ -27,47 +27,79 @@ tester pin levels.
              +--------------+
 ```
 
+The reset returns `in` not to `csa_out` but to `fb`, which `csa_return`
+holds above `csa_out` by a shift through a 511 kohm poly resistor. The
+shift's current is the input replica's gate voltage less vdd/4, over
+resistors matched to the shift resistor, so `csa_out` rests near vdd/4
+(0.33 to 0.40 V) at every corner and five full-scale steps fit below the
+amplifier's top.
+
 While rst is high and for about 1 us after it (blank), the CR units are
 parked between csa_out and vref, so the reset step never reaches the
-shaper. The shaper then settles with its own time constants: at code 1 the
-output is back within a few millivolts 2 us after rst falls, and after a
-change to code 15 the bench waits 14 us. The code may change only while rst
-is high.
+shaper. The shaper then settles with its own time constants, and the
+channel's benches fire their first charge 5 us after rst falls at code 1
+and 20 us after it at code 15, where the 10 pA leakage's baseline shift
+has built up at the slowest corner. The code may change only while rst is
+high.
 
 ## 1 Results
 
-Every figure below comes from the schematic (the xschem netlists of the
-leaf cells and the SPICE levels above them) in ngspice 45 with the kit's
-models, from one run of `signoff run signoff/channel.toml`. Corners are tt
-(1.8 V, 27 C), ss_cold (ss, 1.62 V, -20 C, res and cap high) and ff_hot (ff,
-1.98 V, 85 C, res and cap low). Rows with mismatch give their five samples
-at tt as a range. No layout is drawn yet.
+The figures below come from one run of `make signoff` on this revision, in
+ngspice 45 with the kit's models. Every block is simulated from its
+schematic (xschem netlists of the leaf cells and the SPICE levels above
+them) except `csa`, which every bench simulates from its drawn layout,
+extracted with its wiring capacitance. The channel's corners are tt (1.8 V,
+27 C), ss_cold (ss, 1.62 V, -20 C, res and cap high) and ff_hot (ff, 1.98 V,
+85 C, res and cap low). The crossings of the specification's ranges are
+ss_cold_low (ss, 1.62 V, -20 C, low passives), ff_hot_low (ff, 1.62 V, 85 C,
+low passives) and ff_hot_high (ff, 1.98 V, 85 C, high passives). Rows with
+mismatch give their five samples as a range.
 
-| Row | Limit | tt | ss_cold | ff_hot | Status |
-|---|---|---|---|---|---|
-| Peaking time, code 1 | 0.375 to 0.625 us | 0.526 | 0.592 | 0.462 | met |
-| Peaking time, code 15 | 5.625 to 9.375 us | 7.02 | 8.27 | 5.81 | met |
-| Gain at 1 us, five mismatch samples | 200 to 300 mV/fC | 247.6 to 255.9 | | | met |
-| Gain at 1 us (own row) | 200 to 300 mV/fC | 252.2 | 216.3 | 290.5 | met |
-| ENC at 1 us, 0.3 pF, .noise estimate | at most 200 e- rms | 113 | 114 | 149 | met |
-| Integral nonlinearity, 0 to 9000 e- | under 1 % FS | 0.06 | 0.64 | 0.29 | met |
-| Fifth of five stacked steps against the first | within 5 % | -0.47 | -0.62 | -0.54 | met |
-| Test pulse against 9000 e-, typical trim | 5 % at tt, 10 % at corners | +0.05 | -3.6 | -4.2 | met |
-| Power, including iref | at most 1.2 mW at tt | 0.666 | | | met |
-| Main function, misses (five samples at tt) | 0 | 0 | | | met |
-| Main function, misses (own row) | 0 | 0 | 0 | 0 | met |
-| CSA loop margin, reset open | at least 60 deg | 79.2 | 78.1 | 82.1 | met |
-| CSA loop margin, reset on | at least 45 deg | 76.2 | 62.6 | 80.6 | met |
-| Shaper loops, worst margin | at least 60 deg | 65.7 | 62.7 | 71.2 | met |
-| Bias start-up from a supply ramp | at most 20 us | 9.26 | 9.74 | 9.22 | met |
-| Reset switch current into in (own row) | at most 1 pA | 0.002 | 0.001 | 0.456 | met |
+| Row | Limit | tt | ss_cold | ff_hot | ss_cold_low | ff_hot_low | ff_hot_high | Status |
+|---|---|---|---|---|---|---|---|---|
+| Peaking time, code 1 (us) | 0.375 to 0.625 | 0.527 | 0.593 | 0.464 | 0.397 | 0.467 | 0.696 | missed at ff_hot_high |
+| Peaking time, code 15 (us) | 5.625 to 9.375 | 6.99 | 8.17 | 5.80 | 5.04 | 5.80 | 9.46 | missed at two crossings |
+| Gain at 1 us (mV/fC) | 200 to 300 | 242.2 | 208.9 | 276.8 | 285.5 | 270.0 | 202.3 | met |
+| Gain, five samples at tt (mV/fC) | 200 to 300 | 239.4 to 243.3 | | | | | | met |
+| ENC at 1 us, .noise estimate (e- rms) | at most 200 | 137.0 | 128.3 | 151.7 | 123.6 | 151.0 | 156.0 | met |
+| Integral nonlinearity, 0 to 9000 e- (% FS) | under 1 | 0.07 | 0.39 | 0.30 | 2.49 | 0.39 | 0.20 | missed at ss_cold_low |
+| INL, five samples at ss_cold_low (% FS) | under 1 | | | | 0.27 to 5.17 | | | missed |
+| Fifth of five stacked steps (%) | within 5 | -0.34 | -0.28 | -0.47 | -0.70 | -1.15 | -0.14 | met |
+| Test pulse against 9000 e-, typical trim (%) | 5 at tt, 10 elsewhere | -0.01 | +2.38 | -3.92 | -4.11 | -5.10 | +4.64 | met |
+| Test pulse, five samples (%) | within 10 | | +2.02 to +2.61 | -3.94 to -3.78 | | | | met |
+| Power, including iref (mW) | at most 1.2 at tt | 0.680 | | | | | | met |
+| Main function, misses | 0 | 0 | 0 | 0 | 2 | 0 | 5 | missed at two crossings |
+| Main function, five samples (misses) | 0 | 0 in each | 0, 0, 5, 0, 0 | 0 in each | | | | missed at ss_cold |
+| CSA loop margin, reset open (deg) | at least 60 | 82.6 | 82.5 | 84.3 | 85.4 | 83.3 | 82.3 | met |
+| CSA loop margin, reset on (deg) | at least 45 | 88.5 | 62.7 | 90.5 | 61.2 | 88.0 | 93.7 | met |
+| Shaper loops, worst margin (deg) | at least 60 | 65.7 | 62.7 | 71.2 | 68.1 | 73.8 | 64.7 | met |
+| Bias start-up from a supply ramp (us) | at most 20 | 9.21 | 9.78 | 9.28 | 9.43 | 9.22 | 9.31 | met |
+| Reset switch current into in (pA) | at most 1 | 0.003 | 0.002 | 0.439 | 0.002 | 0.488 | 0.519 | met |
+| Reset switch current, five samples (pA) | at most 1 | | 0.002 | 0.34 to 0.46 | | | | met |
+| csa alone, fifth of five steps (%) | within 5 | -0.08 | -0.31 | -0.06 | -0.71 | -0.39 | | met |
 
-The stretch rows are printed by the same run and gate nothing. Peaking time
-within 15 % misses at code 1, ss_cold (0.592 us against 0.575) and at code
-15, ff_hot (5.81 us against 6.375). ENC of 130 e- is met at tt and ss_cold
-and missed at ff_hot (149 e-). The
-model's agreement, the sequencer's rows and the drawn csa are not built
-yet and stand in `signoff/pending`, so the run ends `SIGNOFF OPEN`.
+The last row is the drawn amplifier's own configuration, `signoff/csa.toml`,
+which also holds the layout to zero DRC errors in Magic and KLayout and to
+an LVS match; it ends `SIGNOFF PASS`. The amplifier occupies 3358 um2
+(45.3 x 74.2 um). The rows of the project's own are the reset switch's
+current, the gain and main function at every corner, and the mismatch
+samples at ss_cold, ff_hot and ss_cold_low.
+
+The stretch rows are printed by the same run and gate nothing. Peaking
+within 15 % misses at code 1 at ss_cold (0.593 us against 0.575) and at
+both crossings of code 1, and at code 15 at ff_hot and the crossings. ENC of
+130 e- is met at ss_cold and ss_cold_low and missed at the other corners
+(137.0 e- at tt).
+
+The channel ends `SIGNOFF OPEN` and so do the crossings. What is not met
+is listed in `signoff/pending` with its reason: at the crossings the
+peaking time at code 1, the INL and the main function, and the peaking time
+at code 15, which the passive corners alone put out of reach (three
+attempts in `doc/design_notes.rst`); in the channel the main function with
+mismatch at ss_cold. The model's agreement, the sequencer's rows and the
+datasheet are not built yet.
+
+![layout of csa](doc/csa_layout.png)
 
 ## 2 Use
 
@@ -75,19 +107,23 @@ Two commands do all the set-up on a fresh machine of this project's kind:
 
 | Command | What it does |
 |---|---|
-| `make` | netlists the leaf cells and runs the `channel` bench at typical, printing its figures |
-| `make test` | what CI runs: the Tcl tests, `signoff run` on every configuration in `signoff/`, and the pending list |
+| `make` | netlists the leaf cells, draws the csa and runs the `channel` bench at typical, printing its figures |
+| `make test` | what CI runs: the Tcl tests, `signoff run` on `signoff/channel.toml`, `signoff/crossings.toml` and `signoff/csa.toml`, and the pending list |
 
-Other targets: `make bench BENCH=peaking CORNER=ss_cold` runs one bench at one
-corner, `make blocks` runs the block benches (the front-end one takes about
-12 minutes), and `make trim` repeats the test-pulse trim search at tt and
-rewrites `benches/trim.inc`.
+Every bench runs through `signoff sim`. Other targets: `make bench
+BENCH=peaking CORNER=ss_cold_low` runs one bench at one corner (a crossing
+through `signoff/crossings.toml`), `make blocks CORNER=tt` runs the block
+benches on the schematic (the front-end one takes about 12 minutes), `make
+trim` repeats the test-pulse trim search at tt on the extracted csa and
+rewrites `benches/trim.inc`, `make layout` draws the csa into
+`build/layout/csa.gds`, and `make layout-png` renders `doc/csa_layout.png`
+from it.
 
 The project needs these tools, which the machine provides: ngspice 45,
-xschem, Tcl 8.6, the sky130A kit in `$PDK_ROOT`, and `signoff`, the
-project's sign-off command. `signoff run signoff/channel.toml` ends with one
-verdict line, and only `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means
-that every failure is listed in `signoff/pending`, which CI prints.
+xschem, Magic, netgen, KLayout, Tcl 8.6, the sky130A kit in `$PDK_ROOT`, and
+`signoff`, the project's sign-off command. `signoff run CONFIG` ends with
+one verdict line, and only `SIGNOFF PASS` means signed off. `SIGNOFF OPEN`
+means that every failure is listed in `signoff/pending`, which CI prints.
 
 ## 3 Ports
 
@@ -109,10 +145,11 @@ The channel's ports are listed in the following table. Digital inputs are
 
 | Folder | Contents |
 |---|---|
-| `cells/` | xschem leaf cells: csa, reset_ctrl, tp_switch, gm_cell, cap_bank, gain_stage, out_follower, bias |
+| `cells/` | xschem leaf cells: csa, csa_return, reset_ctrl, tp_switch, gm_cell, cap_bank, gain_stage, out_follower, bias |
 | `spice/` | hand-written levels above the cells: `shaper.sp`, `channel.sp` |
-| `benches/` | ngspice decks run by signoff, with `blocks/` for block benches |
-| `scripts/` | Tcl: measurements (`measure.tcl`, `post.tcl`), deck runner (`sim.tcl`), trim search (`trim.tcl`) |
+| `layout/` | `csa.tcl`, the Magic script that draws the csa, and `csa_png.py`, which renders it |
+| `benches/` | ngspice decks run by signoff, `benches.toml` (the cells and benches of both channel configurations), `trim.inc`, and `blocks/` for block benches |
+| `scripts/` | Tcl: measurements (`measure.tcl`, `post.tcl`) and the trim search (`trim.tcl`, a command bench) |
 | `tests/` | Tcl tests, `cases/`, `fixtures/` and planted faults in `faults/` |
-| `signoff/` | `channel.toml`, the locked limits and `pending` |
-| `doc/` | design review and design notes |
+| `signoff/` | `channel.toml`, `crossings.toml`, `csa.toml`, the locked limits and `pending` |
+| `doc/` | design review, design notes and the layout picture |
