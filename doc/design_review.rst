@@ -5,14 +5,20 @@ Spectroscopy Channel: Design Review
 1 Result
 ========
 
-Each fault found in the plan of the channel before design work is listed
-below with the case that shows it, its severity, the fix that the design
-carries and the bench that covers it. Cases R1 to R9 came from working
-concrete cases through the plan against the specification, and C1 and C2
-from a second reading of the plan. Neither step simulated anything. The
-benches named here are the decks under ``benches/`` that
-``signoff run signoff/channel.toml`` runs at tt, ss_cold and ff_hot, and
-the figures are from that run, on the schematic.
+Each fault found in the plan of the channel is listed below with the case
+that shows it, its severity, the fix that the design carries and the bench
+that covers it. Cases R1 to R9 came from working concrete cases through the
+plan against the specification before design work, and C1 and C2 from a
+second reading of the plan; neither step simulated anything. Cases R10 to
+R15 came from running the first landed channel at the crossings of the
+specification's ranges, R16 to R20 from a reading of the revised plan, and
+R21 from recomputing the landed ENC from the benches' own records. The
+benches named here are the decks under ``benches/`` that ``make signoff``
+runs (``signoff/channel.toml`` at tt, ss_cold and ff_hot,
+``signoff/crossings.toml`` at ss_cold_low, ff_hot_low and ff_hot_high,
+``signoff/csa.toml`` for the drawn amplifier), and the figures are from one
+such run, with every block on its schematic except the csa, which is
+extracted from its layout.
 
 2 Review table
 ==============
@@ -36,10 +42,12 @@ The following table lists every fault found in the plan.
      - ``tp_switch`` drives Ctest's plate through a thin-oxide MOS capacitor
        into a MIM node about four times Ctest, so the charge follows Cox
        times a MIM ratio. The node is restored to vdd in reset, so it never
-       falls below a junction's reach on a pulse. The kit has no
-       oxide-thickness corner, so the datasheet will add +/-3.6 % by
-       analysis.
-     - ``testpulse`` at three corners: +0.05, -3.6 and -4.2 %
+       falls below a junction's reach on a pulse. Ctest is two series pairs
+       in parallel, so a 0.44 V pin step keeps the thin-oxide capacitor
+       inverted at ss and 1.62 V. The kit has no oxide-thickness corner, so
+       the datasheet will add +/-3.6 % by analysis.
+     - ``testpulse`` at six corners: -0.01 % at tt, -5.1 to +4.6 %
+       elsewhere; five mismatch samples at ss_cold and ff_hot
    * - R2
      - Gain at ff_hot: the CSA output resistance lengthens the CR time
        constant as well as attenuating, so a gain-stage product of 13.5 ends
@@ -48,9 +56,10 @@ The following table lists every fault found in the plan.
      - Cf and Ctest of two 20 fF units in series. The gain-stage product is
        15.5, not 13.0, because the front end's step, the integrators'
        finite output resistance and the follower lose about 15 %; the gain
-       is 252 mV/fC at tt.
-     - ``gain`` with five mismatch samples (248 to 256 mV/fC) and the own
-       row ``gain_corners`` (216, 252 and 291 mV/fC)
+       is 242 mV/fC at tt with the extracted csa.
+     - ``gain`` with five mismatch samples (239 to 243 mV/fC), the own row
+       ``gain_corners`` (209, 242 and 277 mV/fC) and ``gain`` at the
+       crossings (202 to 286 mV/fC)
    * - R3
      - Peaking time at code 1, ss_cold: poly, MIM, node parasitics and chain
        delays put the peak at 620 to 638 ns against 625 ns.
@@ -59,8 +68,8 @@ The following table lists every fault found in the plan.
        single unit of each bank absorbs the node parasitic of about 56 fF;
        the time constant is 118 ns a unit, centred between the code-1 and
        code-15 limits.
-     - ``peaking`` at three corners: code 1 at 0.462 to 0.592 us, code 15
-       at 5.81 to 8.27 us
+     - ``peaking`` at three corners: code 1 at 0.464 to 0.593 us, code 15
+       at 5.80 to 8.17 us; the crossings in R13
    * - R4
      - Noise and reset-open loop benches: with the reset open the 10 pA has
        no DC return, ``in`` falls and ``csa_out`` rails.
@@ -82,17 +91,15 @@ The following table lists every fault found in the plan.
      - While ``rst`` or ``blank`` is high every CR unit is parked between
        ``csa_out`` and vref, which loads the CSA with all 15 units, and the
        CSA switches in its own compensation capacitor with ``rstg``.
-     - ``stability`` with ``rst`` high and ``blank`` asserted: 62.6 deg at
-       ss_cold, the worst corner
+     - ``stability`` with ``rst`` high and ``blank`` asserted: 61.2 deg at
+       ss_cold_low, the worst corner
    * - R7
      - Five stacked steps at ss, 1.62 V, -20 C, cap low: the baseline and
        the fifth step need 1.49 V against a 1.35 V top.
      - binding row fails at a crossing
-     - Baseline at most 0.45 V and output top at least 1.44 V. Not reached:
-       the baseline is 0.54 V at tt and 0.63 V at ss_cold; the row holds at
-       the CI corners.
-     - ``stack`` at three corners (-0.47 to -0.62 %); the crossing at ss,
-       -20 C and low capacitors has not been run
+     - Baseline at most 0.45 V and output top at least 1.44 V. Reached in
+       the revision of R10: the baseline is 0.33 to 0.40 V.
+     - ``stack`` at six corners (-1.15 to -0.14 %)
    * - R8
      - Code changed with ``rst`` low: an unselected CR unit's floating plate
        dumps up to 14/15 of its movement into the CR node, a false pulse.
@@ -106,7 +113,7 @@ The following table lists every fault found in the plan.
      - budget wrong, 200 e- still held
      - gm_cell bias devices in strong inversion. The noise factor reached is
        about 15, not 3; the ENC row holds with it.
-     - ``noise`` at three corners: 113 to 149 e- rms
+     - ``noise`` at six corners: 123.6 to 156.0 e- rms
    * - C1
      - Code 7 to 8 under ``rst``: the unselected 8-unit integrator capacitor
        keeps a plate near 0 V, and on selection it pulls its integrator node
@@ -127,4 +134,127 @@ The following table lists every fault found in the plan.
      - A bench reads the reset device's off current at the fifth-step level
        with the replica driving its gate, held to 1 pA as a row of the
        project's own.
-     - ``leakage`` at three corners: 0.46 pA at ff_hot
+     - ``leakage`` at six corners and with five mismatch samples at ss_cold
+       and ff_hot: at most 0.52 pA, at ff_hot_high
+
+3 Review after the first landing
+================================
+
+The following table lists the faults found in the first landed channel and
+in the revised plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 30 18
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R10
+     - Five stacked steps at ss, 1.62 V, -20 C, low passives: csa_out
+       starts at 0.670 V, steps by 166 mV and clips at 1.465 V; the fifth
+       step is 37 % short.
+     - binding row fails at a crossing
+     - The reset returns ``in`` to ``fb``, which ``csa_return`` holds
+       above ``csa_out`` by a replica-referenced shift through 511 kohm;
+       the baseline is 0.346 V there.
+     - ``stack`` in crossings: -0.70 %; ``csa`` row at ss_cold_low: -0.71 %
+   * - R11
+     - Same at ff, 85 C, 1.62 V, low passives: the top of csa_out falls to
+       1.35 V and the fifth step is 11.4 % short.
+     - binding row fails at a crossing
+     - Baseline as R10 (0.333 V there); the fold less its cascode's
+       saturation leaves a top of 1.31 V.
+     - ``stack`` in crossings: -1.15 %; ``csa`` row at ff_hot_low: -0.39 %
+   * - R12
+     - INL at ss, -20 C, 1.62 V, low passives is 3.1 %: the output rests
+       near 1.18 V and 9000 e- at 300 mV/fC clips under the follower.
+     - binding row fails at a crossing
+     - Not fixed yet. A shaper with vref near 0.35 V there, matched mirrors
+       and a follower with a higher linear top gives 0.41 % on the
+       schematic, but moves the code-1 gain out of its window at ss_cold
+       and ff_hot (design notes, section 11).
+     - ``linearity`` in crossings, with five mismatch samples at
+       ss_cold_low: 2.49 %, 0.27 to 5.17 %; listed as pending
+   * - R13
+     - Peaking time at the crossings: 0.695 us at code 1 (ff, 85 C, high
+       passives), 5.05 us at code 15 (ss, -20 C, low passives).
+     - binding row fails at a crossing; code 15 out of reach by analysis
+     - Code 1 not fixed yet (0.696 us at ff_hot_high). Code 15: three
+       attempts recorded in the design notes, section 11; the passives
+       alone move the time constant by 1.61 to 1.64 against the window's
+       1.67.
+     - ``peaking`` in crossings; both rows listed as pending
+   * - R14
+     - The noise bench stops at ss, -20 C, low passives with 'timestep too
+       small' at rst.
+     - bench cannot give its figure
+     - The cause is the 1 GH return from fb to in, whose companion model
+       makes the transient's first steps stiff. The transient, which
+       releases the reset and needs no return, runs with 1 MH.
+     - ``noise`` at six corners: 123.6 to 156.0 e- rms
+   * - R15
+     - Main function at ff, 85 C, high passives: five peaking misses, and
+       the code-15 test pulse sees a baseline 55 mV off.
+     - main function fails at a crossing
+     - The bench fires the code-15 charge 20 us after the reset and the
+       test pulse 34 us after it, past the leakage's baseline shift and
+       the charge's tail. The peaking misses follow R13.
+     - ``channel`` in crossings: two misses at ss_cold_low and five at
+       ff_hot_high, all peaking; listed as pending
+   * - R16
+     - The shift's current source feeds fb, which rises to 1.54 V at the
+       fifth step at ss, -20 C, 1.62 V; a source in strong inversion loses
+       8 to 14 % of the fifth step.
+     - binding row fails
+     - The fb source is a long lvt PMOS (24/16) in weak inversion at 0.3
+       to 0.7 uA. fb reaches 1.494 V at the fifth step at ss_cold_low and
+       the source loses 7.5 % of its current there.
+     - ``csa`` bench prints fb and the source's current at the fifth step;
+       ``csa`` row: -0.71 % at ss_cold_low
+   * - R17
+     - A shift of I x R with I from iref follows the poly corner: baseline
+       0.464 V at low passives and 0.236 V at ff, 85 C, high passives.
+     - budget wrong
+     - The shift current is (V_replica - vdd/4) over resistors matched to
+       R, so the baseline sits near vdd/4 at every corner: 0.33 to 0.40 V.
+     - ``csa`` bench at five corners, ``stack`` at six
+   * - R18
+     - With R in the reset-on loop the feedback pole falls to about 4 MHz
+       and the margin to about 28 deg.
+     - binding row fails
+     - 3 pF of MIM across R. The margin fell to 53 deg at ss_cold from the
+       lower resting level of csa_out, and the reset-on compensation was
+       raised from 1.8 to 3 pF.
+     - ``stability`` reset on at six corners: 61.2 to 93.7 deg
+   * - R19
+     - The output rest of 1.05 V leaves 6 mV for offset; 2 mV in an early
+       gm_cell moves out by tens of millivolts.
+     - budget wrong
+     - Not fixed yet: the landed output offset is about 0.2 V rms at tt.
+       The shaper revision of R12 brings it to about 30 mV.
+     - ``channel`` with five samples at ss_cold and ff_hot (one sample at
+       ss_cold misses five times) and ``linearity`` with five samples at
+       ss_cold_low; both listed as pending
+   * - R20
+     - Gain centred at 252 mV/fC: Cf 12 % low and +6 % from the chain give
+       303.5 mV/fC.
+     - budget wrong
+     - With the extracted csa the gain is 242 mV/fC at tt and 202.3 to
+       285.5 mV/fC over all six corners, 1.2 % inside the window at
+       ff_hot_high. The 3 x 3 um units of Cf move by +18 and -16 % at the
+       cap corners, more than the plan's 12 %.
+     - ``gain`` in channel and crossings
+   * - R21
+     - ENC at tt reported as 112.7 e-: the noise bench's charge landed on
+       a baseline still rising by 98 mV, so the amplitude read 16 % high.
+     - figure wrong
+     - The noise bench releases its reset and fires 6 us later on a settled
+       baseline. The pulse measurement fails when its baseline moves by
+       more than 1 % of the amplitude in the microsecond before the
+       charge, with Tcl tests of a pulse on a rising and a falling ramp.
+       ENC is 137.0 e- at tt, so the 130 e- stretch row is missed there.
+     - ``noise`` at six corners; ``pulse-4`` to ``pulse-6`` in
+       ``tests/measure.test``
