@@ -89,8 +89,8 @@ The following table lists every fault found in the plan.
        against 0.5 pF leaves about 17 degrees of margin.
      - binding row fails
      - While ``rst`` or ``blank`` is high every CR unit is parked between
-       ``csa_out`` and vref, which loads the CSA with all 15 units, and the
-       CSA switches in its own compensation capacitor with ``rstg``.
+       ``csa_out`` and vref, which loads the CSA with all 15 units, and
+       ``csa_return`` switches in 3 pF of compensation with ``rstg``.
      - ``stability`` with ``rst`` high and ``blank`` asserted: 61.2 deg at
        ss_cold_low, the worst corner
    * - R7
@@ -125,7 +125,7 @@ The following table lists every fault found in the plan.
        The suggested clamp to vref was tried and rejected, because the
        nodes then drift to their own offset levels after blank.
      - ``channel`` changes from code 15 to 1 under ``rst`` and fires a
-       charge 2 us after release, and from code 1 to 15 with a charge 14 us
+       charge 5 us after release, and from code 1 to 15 with a charge 20 us
        after release
    * - C2
      - No bench read the reset switch's off current at 85 C, so a wrong off
