@@ -108,33 +108,24 @@ proc pin {name layer x y {width 0.4} {height 0.4}} {
     label $name c $layer
 }
 
-# tap strips: diffusion, li and m1
-proc vtapstrip {kind x y1 y2} {
+# tap strips: diffusion, li and m1, along x (h) or y (v)
+proc tapstrip {kind direction at start end} {
+    set wire [expr {$direction eq "v" ? "vwire" : "hwire"}]
     set diffusion [expr {$kind == "p" ? "psd" : "nsd"}]
     set contact [expr {$kind == "p" ? "psc" : "nsc"}]
-    vwire $diffusion $x [expr {$y1 - 0.205}] [expr {$y2 + 0.205}] 0.41
-    vwire li $x [expr {$y1 - 0.085}] [expr {$y2 + 0.085}] 0.17
-    vwire $contact $x [expr {$y1 + 0.3}] [expr {$y2 - 0.3}] 0.17
-    vwire mcon $x [expr {$y1 + 0.3}] [expr {$y2 - 0.3}] 0.17
-    vwire m1 $x [expr {$y1 - 0.115}] [expr {$y2 + 0.115}] 0.23
-}
-
-proc tapstrip {kind y x1 x2} {
-    set diffusion [expr {$kind == "p" ? "psd" : "nsd"}]
-    set contact [expr {$kind == "p" ? "psc" : "nsc"}]
-    hwire $diffusion $y [expr {$x1 - 0.205}] [expr {$x2 + 0.205}] 0.41
-    hwire li $y [expr {$x1 - 0.085}] [expr {$x2 + 0.085}] 0.17
-    hwire $contact $y [expr {$x1 + 0.3}] [expr {$x2 - 0.3}] 0.17
-    hwire mcon $y [expr {$x1 + 0.3}] [expr {$x2 - 0.3}] 0.17
-    hwire m1 $y [expr {$x1 - 0.115}] [expr {$x2 + 0.115}] 0.23
+    $wire $diffusion $at [expr {$start - 0.205}] [expr {$end + 0.205}] 0.41
+    $wire li $at [expr {$start - 0.085}] [expr {$end + 0.085}] 0.17
+    $wire $contact $at [expr {$start + 0.3}] [expr {$end - 0.3}] 0.17
+    $wire mcon $at [expr {$start + 0.3}] [expr {$end - 0.3}] 0.17
+    $wire m1 $at [expr {$start - 0.115}] [expr {$end + 0.115}] 0.23
 }
 
 # tap ring on the centre line x1 y1 x2 y2
 proc ring {kind x1 y1 x2 y2} {
-    tapstrip $kind $y1 $x1 $x2
-    tapstrip $kind $y2 $x1 $x2
-    vtapstrip $kind $x1 $y1 $y2
-    vtapstrip $kind $x2 $y1 $y2
+    tapstrip $kind h $y1 $x1 $x2
+    tapstrip $kind h $y2 $x1 $x2
+    tapstrip $kind v $x1 $y1 $y2
+    tapstrip $kind v $x2 $y1 $y2
 }
 
 # -----------------------------------------------------------------------------
@@ -734,12 +725,12 @@ vwire m3 $x_vbn [expr {$vbn_riser_y + 0.25}] [expr {$vbn_top - 0.25}]
 # -----------------------------------------------------------------------------
 
 ring p 0 0 $outer_r $block_t
-tapstrip p $tap_mid 0 $outer_r
-vtapstrip p $block_l $tap_mid $block_t
+tapstrip p h $tap_mid 0 $outer_r
+tapstrip p v $block_l $tap_mid $block_t
 ring p 0 $block_t $outer_r $sink_t
 ring p 0 $sink_t $outer_r $bias_t
 ring n 0 $well_b $outer_r $well_t
-tapstrip n $well_m 0 $outer_r
+tapstrip n h $well_m 0 $outer_r
 rect nwell -0.385 [expr {$well_b - 0.385}] [expr {$outer_r + 0.385}] [expr {$well_t + 0.385}]
 
 foreach rail $rails_left {
