@@ -189,10 +189,10 @@ then 8955, 8608 and 8612 e- at tt, ss_cold and ff_hot (front-end block
 bench), and the trim of ``benches/trim.inc`` holds the test-pulse row at
 +0.05, -3.6 and -4.2 % (``signoff``).
 
-The plan's reset baseline of at most 0.45 V is not met (0.54 V at tt and
-0.63 V at ss_cold). The stacked-step row still holds at ss_cold with high
-capacitors, where the steps are smallest. The crossing at ss, -20 C and low
-capacitors has not been run.
+This front end missed the plan's reset baseline of at most 0.45 V (0.54 V
+at tt and 0.63 V at ss_cold), and five stacked steps clipped at the
+crossings with low capacitors. Section 7 gives the shifted reset return
+that replaced its return to csa_out.
 
 5 Shaper noise factor
 =====================
