@@ -57,7 +57,7 @@ The following table lists every fault found in the plan.
        15.5, not 13.0, because the front end's step, the integrators'
        finite output resistance and the follower lose about 15 %; the gain
        is 242 mV/fC at tt with the extracted csa.
-     - ``gain`` with five mismatch samples (239 to 243 mV/fC), the own row
+     - ``gain`` with five mismatch samples (240 to 244 mV/fC), the own row
        ``gain_corners`` (209, 242 and 277 mV/fC) and ``gain`` at the
        crossings (202 to 286 mV/fC)
    * - R3
@@ -177,7 +177,7 @@ in the revised plan.
        schematic, but moves the code-1 gain out of its window at ss_cold
        and ff_hot (design notes, section 11).
      - ``linearity`` in crossings, with five mismatch samples at
-       ss_cold_low: 2.49 %, 0.27 to 5.17 %; listed as pending
+       ss_cold_low: 2.49 %, 0.28 to 5.22 %; listed as pending
    * - R13
      - Peaking time at the crossings: 0.695 us at code 1 (ff, 85 C, high
        passives), 5.05 us at code 15 (ss, -20 C, low passives).

@@ -60,20 +60,20 @@ mismatch give their five samples as a range.
 | Peaking time, code 1 (us) | 0.375 to 0.625 | 0.527 | 0.593 | 0.464 | 0.397 | 0.467 | 0.696 | missed at ff_hot_high |
 | Peaking time, code 15 (us) | 5.625 to 9.375 | 6.99 | 8.17 | 5.80 | 5.04 | 5.80 | 9.46 | missed at two crossings |
 | Gain at 1 us (mV/fC) | 200 to 300 | 242.2 | 208.9 | 276.8 | 285.5 | 270.0 | 202.3 | met |
-| Gain, five samples at tt (mV/fC) | 200 to 300 | 239.4 to 243.3 | | | | | | met |
-| ENC at 1 us, .noise estimate (e- rms) | at most 200 | 137.0 | 128.3 | 151.7 | 123.6 | 151.0 | 156.0 | met |
+| Gain, five samples at tt (mV/fC) | 200 to 300 | 239.6 to 243.6 | | | | | | met |
+| ENC at 1 us, .noise estimate (e- rms) | at most 200 | 137.0 | 128.3 | 151.5 | 123.6 | 151.0 | 156.0 | met |
 | Integral nonlinearity, 0 to 9000 e- (% FS) | under 1 | 0.07 | 0.39 | 0.30 | 2.49 | 0.39 | 0.20 | missed at ss_cold_low |
-| INL, five samples at ss_cold_low (% FS) | under 1 | | | | 0.27 to 5.17 | | | missed |
+| INL, five samples at ss_cold_low (% FS) | under 1 | | | | 0.28 to 5.22 | | | missed |
 | Fifth of five stacked steps (%) | within 5 | -0.34 | -0.28 | -0.47 | -0.70 | -1.15 | -0.14 | met |
 | Test pulse against 9000 e-, typical trim (%) | 5 at tt, 10 elsewhere | -0.01 | +2.38 | -3.92 | -4.11 | -5.10 | +4.64 | met |
-| Test pulse, five samples (%) | within 10 | | +2.02 to +2.61 | -3.94 to -3.78 | | | | met |
+| Test pulse, five samples (%) | within 10 | | +2.01 to +2.61 | -3.94 to -3.78 | | | | met |
 | Power, including iref (mW) | at most 1.2 at tt | 0.680 | | | | | | met |
 | Main function, misses | 0 | 0 | 0 | 0 | 2 | 0 | 5 | missed at two crossings |
 | Main function, five samples (misses) | 0 | 0 in each | 0, 0, 5, 0, 0 | 0 in each | | | | missed at ss_cold |
 | CSA loop margin, reset open (deg) | at least 60 | 82.6 | 82.5 | 84.3 | 85.4 | 83.3 | 82.3 | met |
 | CSA loop margin, reset on (deg) | at least 45 | 88.5 | 62.7 | 90.5 | 61.2 | 88.0 | 93.7 | met |
 | Shaper loops, worst margin (deg) | at least 60 | 65.7 | 62.7 | 71.2 | 68.1 | 73.8 | 64.7 | met |
-| Bias start-up from a supply ramp (us) | at most 20 | 9.21 | 9.78 | 9.28 | 9.43 | 9.22 | 9.31 | met |
+| Bias start-up from a supply ramp (us) | at most 20 | 9.29 | 9.78 | 9.28 | 9.49 | 9.18 | 9.31 | met |
 | Reset switch current into in (pA) | at most 1 | 0.003 | 0.002 | 0.439 | 0.002 | 0.488 | 0.519 | met |
 | Reset switch current, five samples (pA) | at most 1 | | 0.002 | 0.34 to 0.46 | | | | met |
 | csa alone, fifth of five steps (%) | within 5 | -0.08 | -0.31 | -0.06 | -0.71 | -0.39 | | met |
