@@ -449,7 +449,11 @@ because the gm_cell and gain-stage parasitics do not scale with the bank,
 and the front end's charge gain already spans about 1.5 over the cap
 corners. The series 3 x 3 um MIM units of Cf move by +18 and -16 % at the
 cap corners, since the kit's width term adds to the area term on so small
-a unit, so the gain window has little room for anything else.
+a unit. At tt, 1.8 V and 27 C the passive corners alone move the landed
+channel's gain from 284.8 mV/fC (low) to 207.6 mV/fC (high), a ratio of
+1.37 against the window's 1.5 (``signoff sim``, gain, with the extracted
+csa), so the gain window has little room for anything else. Larger Cf and
+Ctest units, in longer series strings, would cut the width term.
 
 The peaking time at code 15 was tried three times on that revision, each
 run as ``signoff sim signoff/crossings.toml peaking`` at ss_cold_low and
