@@ -451,8 +451,9 @@ corners. The series 3 x 3 um MIM units of Cf move by +18 and -16 % at the
 cap corners, since the kit's width term adds to the area term on so small
 a unit. At tt, 1.8 V and 27 C the passive corners alone move the landed
 channel's gain from 284.8 mV/fC (low) to 207.6 mV/fC (high), a ratio of
-1.37 against the window's 1.5 (``signoff sim``, gain, with the extracted
-csa), so the gain window has little room for anything else. Larger Cf and
+1.37 against the window's 1.5 (``signoff sim`` of the gain bench, with the
+extracted csa, through a configuration of those two corners written for
+the run and not kept), so the gain window has little room for anything else. Larger Cf and
 Ctest units, in longer series strings, would cut the width term.
 
 The peaking time at code 15 was tried three times on that revision, each
