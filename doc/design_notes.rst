@@ -351,7 +351,9 @@ charge before and after, with the trim redone at tt each time
      - +4.8 %
 
 The passive corners alone move the test pulse by -4.7 and +4.0 % at tt,
-more than the plan's one fifth of the MIM spread predicts. A PMOS in
+1.8 V and 27 C (schematic, through a configuration of those corners
+written for the run and not kept), more than the plan's one fifth of the
+MIM spread predicts. A PMOS in
 accumulation (gate on the MIM node, well and diffusions on the switched
 node) was tried as the series capacitor and gave -28.7 % at ff_hot_low, so
 it was dropped.
