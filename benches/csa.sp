@@ -43,12 +43,9 @@ xpark hold 0 0 vdd vdd park sky130_fd_sc_hd__inv_1
 xbank node csa_out 0 hold 0 0 park park park park vref 0 cap_bank
 xgm   vref node node vbn vbp vdd 0 gm_cell
 
-* wire loads
-cw_in      in      0 20f
-cw_csa_out csa_out 0 20f
+* wire loads between blocks; the drawn csa brings its own
 cw_fb      fb      0 5f
 cw_pg      pg      0 10f
-cw_tpn     tpn     0 2f
 cw_rstg    rstg    0 10f
 cw_blank   blank   0 50f
 cw_node    node    0 2f

@@ -160,14 +160,14 @@ in the revised plan.
      - The reset returns ``in`` to ``fb``, which ``csa_return`` holds
        above ``csa_out`` by a replica-referenced shift through 511 kohm;
        the baseline is 0.346 V there.
-     - ``stack`` in crossings: -0.70 %; ``csa`` row at ss_cold_low: -0.71 %
+     - ``stack`` in crossings: -0.70 %; ``csa`` row at ss_cold_low: -0.70 %
    * - R11
      - Same at ff, 85 C, 1.62 V, low passives: the top of csa_out falls to
        1.35 V and the fifth step is 11.4 % short.
      - binding row fails at a crossing
      - Baseline as R10 (0.333 V there); the fold less its cascode's
        saturation leaves a top of 1.31 V.
-     - ``stack`` in crossings: -1.15 %; ``csa`` row at ff_hot_low: -0.39 %
+     - ``stack`` in crossings: -1.15 %; ``csa`` row at ff_hot_low: -0.37 %
    * - R12
      - INL at ss, -20 C, 1.62 V, low passives is 3.1 %: the output rests
        near 1.18 V and 9000 e- at 300 mV/fC clips under the follower.
@@ -213,7 +213,7 @@ in the revised plan.
        to 0.7 uA. fb reaches 1.494 V at the fifth step at ss_cold_low and
        the source loses 7.5 % of its current there.
      - ``csa`` bench prints fb and the source's current at the fifth step;
-       ``csa`` row: -0.71 % at ss_cold_low
+       ``csa`` row: -0.70 % at ss_cold_low
    * - R17
      - A shift of I x R with I from iref follows the poly corner: baseline
        0.464 V at low passives and 0.236 V at ff, 85 C, high passives.

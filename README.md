@@ -76,7 +76,7 @@ mismatch give their five samples as a range.
 | Bias start-up from a supply ramp (us) | at most 20 | 9.29 | 9.78 | 9.28 | 9.49 | 9.18 | 9.31 | met |
 | Reset switch current into in (pA) | at most 1 | 0.003 | 0.002 | 0.439 | 0.002 | 0.488 | 0.519 | met |
 | Reset switch current, five samples (pA) | at most 1 | | 0.002 | 0.34 to 0.46 | | | | met |
-| csa alone, fifth of five steps (%) | within 5 | -0.08 | -0.31 | -0.06 | -0.71 | -0.39 | | met |
+| csa alone, fifth of five steps (%) | within 5 | -0.07 | -0.32 | -0.06 | -0.70 | -0.37 | | met |
 
 The last row is the drawn amplifier's own configuration, `signoff/csa.toml`,
 which also holds the layout to zero DRC errors in Magic and KLayout and to
