@@ -150,6 +150,6 @@ The channel's ports are listed in the following table. Digital inputs are
 | `layout/` | `csa.tcl`, the Magic script that draws the csa, and `csa_png.py`, which renders it |
 | `benches/` | ngspice decks run by signoff, `benches.toml` (the cells and benches of both channel configurations), `trim.inc`, and `blocks/` for block benches |
 | `scripts/` | Tcl: measurements (`measure.tcl`, `post.tcl`) and the trim search (`trim.tcl`, a command bench) |
-| `tests/` | Tcl tests, `cases/`, `fixtures/` and planted faults in `faults/` |
+| `tests/` | Tcl tests of the measurements, and planted faults in `faults/` |
 | `signoff/` | `channel.toml`, `crossings.toml`, `csa.toml`, the locked limits and `pending` |
 | `doc/` | design review, design notes and the layout picture |
