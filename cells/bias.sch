@@ -71,26 +71,16 @@ C {devices/lab_pin.sym} 440 550 2 0 {name=l37 sig_type=std_logic lab=vbpc}
 C {devices/lab_pin.sym} 400 520 0 0 {name=l38 sig_type=std_logic lab=vbpc}
 C {devices/lab_pin.sym} 440 520 2 0 {name=l39 sig_type=std_logic lab=vdd}
 T {W/L 1/19, 0.28 to 0.45 V across the vbp unit under a cascode} 480 560 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 840 520 0 0 {name=M10 L=4 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 840 520 0 0 {name=M10 L=4 W=6.1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 860 490 2 0 {name=l40 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 860 550 2 0 {name=l41 sig_type=std_logic lab=vt}
 C {devices/lab_pin.sym} 820 520 0 0 {name=l42 sig_type=std_logic lab=vbp}
 C {devices/lab_pin.sym} 860 520 2 0 {name=l43 sig_type=std_logic lab=vdd}
-T {1.1 uA into the divider, the current share of vref} 900 560 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po.sym} 1260 520 0 0 {name=R2 W=0.35 L=1670 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 1260 490 0 0 {name=l44 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 1260 550 0 0 {name=l45 sig_type=std_logic lab=vt}
-C {devices/lab_pin.sym} 1240 520 0 0 {name=l46 sig_type=std_logic lab=vss}
-T {1.5 Mohm, supply share of vref, cancels the poly corner} 1320 560 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po.sym} 0 780 0 0 {name=R3 W=0.35 L=238 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 0 750 0 0 {name=l47 sig_type=std_logic lab=vt}
-C {devices/lab_pin.sym} 0 810 0 0 {name=l48 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} -20 780 0 0 {name=l49 sig_type=std_logic lab=vss}
-T {220 kohm, 0.35 um wide for the smallest corner spread} 60 820 0 0 0.15 0.15 {}
+T {twice a gm_cell tail, 6.1 um trims the vbp unit to the vbn-derived tail} 900 560 0 0 0.15 0.15 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 420 780 0 0 {name=C1 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 420 750 2 0 {name=l50 sig_type=std_logic lab=vt}
 C {devices/lab_pin.sym} 420 810 2 0 {name=l51 sig_type=std_logic lab=vss}
-T {about 2 pF, 0.4 MHz filter on the divider noise} 480 820 0 0 0.15 0.15 {}
+T {about 2 pF, filters the replica node} 480 820 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 840 780 0 0 {name=M11 L=4 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 860 750 2 0 {name=l52 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 860 810 2 0 {name=l53 sig_type=std_logic lab=tail}
@@ -102,7 +92,7 @@ C {devices/lab_pin.sym} 1280 750 2 0 {name=l56 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 1280 810 2 0 {name=l57 sig_type=std_logic lab=md}
 C {devices/lab_pin.sym} 1240 780 0 0 {name=l58 sig_type=std_logic lab=vfb}
 C {devices/lab_pin.sym} 1280 780 2 0 {name=l59 sig_type=std_logic lab=tail}
-T {lvt pair in weak inversion, inputs at 0.5 V} 1320 820 0 0 0.15 0.15 {}
+T {lvt pair in weak inversion, inputs 0.33 to 0.75 V} 1320 820 0 0 0.15 0.15 {}
 C {sky130_fd_pr/res_high_po.sym} 0 1040 0 0 {name=R6 W=1 L=1 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 0 1010 0 0 {name=l60 sig_type=std_logic lab=vref}
 C {devices/lab_pin.sym} 0 1070 0 0 {name=l61 sig_type=std_logic lab=vfb}
@@ -168,3 +158,26 @@ C {devices/lab_pin.sym} 1240 1560 0 0 {name=l98 sig_type=std_logic lab=sk}
 C {devices/lab_pin.sym} 1280 1590 2 0 {name=l99 sig_type=std_logic lab=iref}
 C {devices/lab_pin.sym} 1280 1560 2 0 {name=l100 sig_type=std_logic lab=vss}
 T {start-up injector into the reference diode} 1320 1600 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1820 0 0 {name=M20 L=4 W=19.6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 1790 2 0 {name=l201 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 20 1850 2 0 {name=l202 sig_type=std_logic lab=nr}
+C {devices/lab_pin.sym} -20 1820 0 0 {name=l203 sig_type=std_logic lab=vbp}
+C {devices/lab_pin.sym} 20 1820 2 0 {name=l204 sig_type=std_logic lab=vdd}
+T {10 uA follower bias of the replica, twice Mfb} 60 1860 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 420 1820 0 0 {name=M21 L=5 W=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 440 1790 2 0 {name=l205 sig_type=std_logic lab=vt}
+C {devices/lab_pin.sym} 440 1850 2 0 {name=l206 sig_type=std_logic lab=sr}
+C {devices/lab_pin.sym} 400 1820 0 0 {name=l207 sig_type=std_logic lab=nr}
+C {devices/lab_pin.sym} 440 1820 2 0 {name=l208 sig_type=std_logic lab=vss}
+T {replica of the gm_cell mirror input, twice Mnd} 480 1860 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po.sym} 840 1820 0 0 {name=R7 W=0.5 L=95 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 840 1790 0 0 {name=l209 sig_type=std_logic lab=sr}
+C {devices/lab_pin.sym} 840 1850 0 0 {name=l210 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 820 1820 0 0 {name=l211 sig_type=std_logic lab=vss}
+T {half of Rnd, the same 0.2 V drop} 900 1860 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1260 1820 0 0 {name=M22 L=0.5 W=80 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1280 1790 2 0 {name=l212 sig_type=std_logic lab=nr}
+C {devices/lab_pin.sym} 1280 1850 2 0 {name=l213 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1240 1820 0 0 {name=l214 sig_type=std_logic lab=vt}
+C {devices/lab_pin.sym} 1280 1820 2 0 {name=l215 sig_type=std_logic lab=nr}
+T {replica of the gm_cell follower, twice Mf; vt lands where each gm_cell holds xa} 1320 1860 0 0 0.15 0.15 {}

@@ -12,10 +12,10 @@ C {devices/iopin.sym} -300 -40 0 0 {name=p5 lab=vbn}
 C {devices/iopin.sym} -300 0 0 0 {name=p6 lab=vbp}
 C {devices/iopin.sym} -300 40 0 0 {name=p7 lab=vdd}
 C {devices/iopin.sym} -300 80 0 0 {name=p8 lab=vss}
-T {gain_stage.sch  folded-cascode OTA, gain 1.899} -300 -330 0 0 0.2 0.2 {}
+T {gain_stage.sch  folded-cascode OTA, gain 1.97} -300 -330 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=Mt
 L=4
-W=13
+W=26
 nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -28,14 +28,14 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 20 30 0 0 {name=l1 sig_type=std_logic lab=s}
-C {devices/lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=vbp}
-C {devices/lab_pin.sym} 20 -30 0 0 {name=l3 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 20 -30 0 0 {name=l2 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} -20 0 0 0 {name=l3 sig_type=std_logic lab=vbp}
 C {devices/lab_pin.sym} 20 0 0 0 {name=l4 sig_type=std_logic lab=vdd}
-T {6.5 uA tail, two 6.5 um fingers on vbp} 50 40 0 0 0.15 0.15 {}
+T {13 uA tail, two 13 um fingers on vbp} 50 40 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 0 0 0 {name=M1
-L=0.5
-W=40
-nf=4
+L=1
+W=60
+nf=3
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -47,14 +47,14 @@ model=pfet_01v8_lvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 420 30 0 0 {name=l5 sig_type=std_logic lab=f1}
-C {devices/lab_pin.sym} 380 0 0 0 {name=l6 sig_type=std_logic lab=in}
-C {devices/lab_pin.sym} 420 -30 0 0 {name=l7 sig_type=std_logic lab=s}
+C {devices/lab_pin.sym} 420 -30 0 0 {name=l6 sig_type=std_logic lab=s}
+C {devices/lab_pin.sym} 380 0 0 0 {name=l7 sig_type=std_logic lab=in}
 C {devices/lab_pin.sym} 420 0 0 0 {name=l8 sig_type=std_logic lab=s}
-T {lvt pair in weak inversion, L 0.5 for a small gate} 450 40 0 0 0.15 0.15 {}
+T {lvt pair in weak inversion, 60 um2: offset against speed} 450 40 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 0 0 0 {name=M2
-L=0.5
-W=40
-nf=4
+L=1
+W=60
+nf=3
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -66,13 +66,13 @@ model=pfet_01v8_lvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 820 30 0 0 {name=l9 sig_type=std_logic lab=f2}
-C {devices/lab_pin.sym} 780 0 0 0 {name=l10 sig_type=std_logic lab=x}
-C {devices/lab_pin.sym} 820 -30 0 0 {name=l11 sig_type=std_logic lab=s}
+C {devices/lab_pin.sym} 820 -30 0 0 {name=l10 sig_type=std_logic lab=s}
+C {devices/lab_pin.sym} 780 0 0 0 {name=l11 sig_type=std_logic lab=x}
 C {devices/lab_pin.sym} 820 0 0 0 {name=l12 sig_type=std_logic lab=s}
 T {matches M1} 850 40 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 0 0 0 {name=M3
-L=2
-W=2
+L=4
+W=6
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -85,13 +85,13 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 1220 -30 0 0 {name=l13 sig_type=std_logic lab=f1}
-C {devices/lab_pin.sym} 1180 0 0 0 {name=l14 sig_type=std_logic lab=g}
-C {devices/lab_pin.sym} 1220 30 0 0 {name=l15 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1220 30 0 0 {name=l14 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1180 0 0 0 {name=l15 sig_type=std_logic lab=g}
 C {devices/lab_pin.sym} 1220 0 0 0 {name=l16 sig_type=std_logic lab=vss}
-T {folding sink, L 2 keeps f1 near 0.27 V} 1250 40 0 0 0.15 0.15 {}
+T {folding sink, 24 um2 against its share of the offset} 1250 40 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1600 0 0 0 {name=M4
-L=2
-W=2
+L=4
+W=6
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -104,8 +104,8 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 1620 -30 0 0 {name=l17 sig_type=std_logic lab=f2}
-C {devices/lab_pin.sym} 1580 0 0 0 {name=l18 sig_type=std_logic lab=g}
-C {devices/lab_pin.sym} 1620 30 0 0 {name=l19 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1620 30 0 0 {name=l18 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1580 0 0 0 {name=l19 sig_type=std_logic lab=g}
 C {devices/lab_pin.sym} 1620 0 0 0 {name=l20 sig_type=std_logic lab=vss}
 T {matches M3} 1650 40 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2000 0 0 0 {name=M5
@@ -123,8 +123,8 @@ model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 2020 -30 0 0 {name=l21 sig_type=std_logic lab=g}
-C {devices/lab_pin.sym} 1980 0 0 0 {name=l22 sig_type=std_logic lab=g}
-C {devices/lab_pin.sym} 2020 30 0 0 {name=l23 sig_type=std_logic lab=f1}
+C {devices/lab_pin.sym} 2020 30 0 0 {name=l22 sig_type=std_logic lab=f1}
+C {devices/lab_pin.sym} 1980 0 0 0 {name=l23 sig_type=std_logic lab=g}
 C {devices/lab_pin.sym} 2020 0 0 0 {name=l24 sig_type=std_logic lab=vss}
 T {lvt cascode, gate on g sets the sink drains} 2050 40 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2400 0 0 0 {name=M6
@@ -142,13 +142,13 @@ model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 2420 -30 0 0 {name=l25 sig_type=std_logic lab=out}
-C {devices/lab_pin.sym} 2380 0 0 0 {name=l26 sig_type=std_logic lab=g}
-C {devices/lab_pin.sym} 2420 30 0 0 {name=l27 sig_type=std_logic lab=f2}
+C {devices/lab_pin.sym} 2420 30 0 0 {name=l26 sig_type=std_logic lab=f2}
+C {devices/lab_pin.sym} 2380 0 0 0 {name=l27 sig_type=std_logic lab=g}
 C {devices/lab_pin.sym} 2420 0 0 0 {name=l28 sig_type=std_logic lab=vss}
 T {matches M5, L 1 for output resistance} 2450 40 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2800 0 0 0 {name=M7
-L=4
-W=5
+L=8
+W=20
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -161,13 +161,13 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 2820 30 0 0 {name=l29 sig_type=std_logic lab=t1}
-C {devices/lab_pin.sym} 2780 0 0 0 {name=l30 sig_type=std_logic lab=vbp}
-C {devices/lab_pin.sym} 2820 -30 0 0 {name=l31 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 2820 -30 0 0 {name=l30 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 2780 0 0 0 {name=l31 sig_type=std_logic lab=vbp}
 C {devices/lab_pin.sym} 2820 0 0 0 {name=l32 sig_type=std_logic lab=vdd}
-T {2.7 uA from vbp, one 5 um finger} 2850 40 0 0 0.15 0.15 {}
+T {5 uA from vbp, L 8 for its matching} 2850 40 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 350 0 0 {name=M8
-L=4
-W=5
+L=8
+W=20
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -180,8 +180,8 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 20 380 0 0 {name=l33 sig_type=std_logic lab=t2}
-C {devices/lab_pin.sym} -20 350 0 0 {name=l34 sig_type=std_logic lab=vbp}
-C {devices/lab_pin.sym} 20 320 0 0 {name=l35 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 20 320 0 0 {name=l34 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} -20 350 0 0 {name=l35 sig_type=std_logic lab=vbp}
 C {devices/lab_pin.sym} 20 350 0 0 {name=l36 sig_type=std_logic lab=vdd}
 T {matches M7} 50 390 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 350 0 0 {name=M9
@@ -199,8 +199,8 @@ model=pfet_01v8_lvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 420 380 0 0 {name=l37 sig_type=std_logic lab=g}
-C {devices/lab_pin.sym} 380 350 0 0 {name=l38 sig_type=std_logic lab=vbp}
-C {devices/lab_pin.sym} 420 320 0 0 {name=l39 sig_type=std_logic lab=t1}
+C {devices/lab_pin.sym} 420 320 0 0 {name=l38 sig_type=std_logic lab=t1}
+C {devices/lab_pin.sym} 380 350 0 0 {name=l39 sig_type=std_logic lab=vbp}
 C {devices/lab_pin.sym} 420 350 0 0 {name=l40 sig_type=std_logic lab=vdd}
 T {lvt cascode on vbp, leaves 0.3 V on M7} 450 390 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 350 0 0 {name=M10
@@ -218,33 +218,37 @@ model=pfet_01v8_lvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 820 380 0 0 {name=l41 sig_type=std_logic lab=out}
-C {devices/lab_pin.sym} 780 350 0 0 {name=l42 sig_type=std_logic lab=vbp}
-C {devices/lab_pin.sym} 820 320 0 0 {name=l43 sig_type=std_logic lab=t2}
+C {devices/lab_pin.sym} 820 320 0 0 {name=l42 sig_type=std_logic lab=t2}
+C {devices/lab_pin.sym} 780 350 0 0 {name=l43 sig_type=std_logic lab=vbp}
 C {devices/lab_pin.sym} 820 350 0 0 {name=l44 sig_type=std_logic lab=vdd}
 T {matches M9} 850 390 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 3500 0 0 {name=C2 model=cap_mim_m3_1 W=6 L=6 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1600 3470 0 0 {name=l264 sig_type=std_logic lab=fb}
-C {devices/lab_pin.sym} 1600 3530 0 0 {name=l265 sig_type=std_logic lab=x}
-T {about 80 fF, flattens the divider with the chain parasitics} 1650 3540 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po.sym} 1200 350 0 0 {name=R2[35:0]
+C {sky130_fd_pr/res_high_po.sym} 0 1050 0 0 {name=R2[35:0]
 W=0.35
-L=49.194
+L=47.8
 model=res_high_po
 spiceprefix=X
 mult=1
 }
-C {devices/lab_pin.sym} 1200 320 0 0 {name=l45 sig_type=std_logic lab=fb,r2_[34:0]}
-C {devices/lab_pin.sym} 1200 380 0 0 {name=l46 sig_type=std_logic lab=r2_[34:0],x}
-C {devices/lab_pin.sym} 1180 350 0 0 {name=l47 sig_type=std_logic lab=vss}
-T {R2, 1771 um for a stage gain of 1.987 with the finite loop gain, in 36 segments so its parasitic stays spread along the feedback path} 1250 390 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po.sym} 1600 350 0 0 {name=R1[34:0]
+C {devices/lab_pin.sym} 0 1020 0 0 {name=l200 sig_type=std_logic lab=fb,r2[34:0]}
+C {devices/lab_pin.sym} 0 1080 0 0 {name=l201 sig_type=std_logic lab=r2[34:0],x}
+C {devices/lab_pin.sym} -20 1050 0 0 {name=l202 sig_type=std_logic lab=vss}
+T {R2, 36 segments, so its parasitic stays spread along the feedback path} 50 1090 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po.sym} 400 1050 0 0 {name=R1[35:0]
 W=0.35
-L=50
+L=48.6
 model=res_high_po
 spiceprefix=X
 mult=1
 }
-C {devices/lab_pin.sym} 1600 320 0 0 {name=l48 sig_type=std_logic lab=x,r1_[33:0]}
-C {devices/lab_pin.sym} 1600 380 0 0 {name=l49 sig_type=std_logic lab=r1_[33:0],vref}
-C {devices/lab_pin.sym} 1580 350 0 0 {name=l50 sig_type=std_logic lab=vss}
-T {R1, 1750 um in 35 segments like R2} 1650 390 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 400 1020 0 0 {name=l203 sig_type=std_logic lab=x,r1[34:0]}
+C {devices/lab_pin.sym} 400 1080 0 0 {name=l204 sig_type=std_logic lab=r1[34:0],vref}
+C {devices/lab_pin.sym} 380 1050 0 0 {name=l205 sig_type=std_logic lab=vss}
+T {R1, 36 segments like R2} 450 1090 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 800 1050 0 0 {name=C2 model=cap_mim_m3_1 W=12 L=12 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 800 1020 0 0 {name=l206 sig_type=std_logic lab=fb}
+C {devices/lab_pin.sym} 800 1080 0 0 {name=l207 sig_type=std_logic lab=x}
+T {0.3 pF; C2 and C1 follow the ratio of R2 to R1, so the gain stays flat to 1 MHz} 850 1090 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 1050 0 0 {name=C1 model=cap_mim_m3_1 W=10.35 L=10.35 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1200 1020 0 0 {name=l208 sig_type=std_logic lab=x}
+C {devices/lab_pin.sym} 1200 1080 0 0 {name=l209 sig_type=std_logic lab=vref}
+T {below C2 by the capacitance of the gate of M2 and of R1} 1250 1090 0 0 0.15 0.15 {}

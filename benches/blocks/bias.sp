@@ -90,8 +90,9 @@ echo settle_us  = $&settle
 
 * vref output impedance
 op
+* vref follows the gm_cell mirror replica, 0.3 to 0.8 V over the corners
 let vop = v(vref)
-if abs(vop - 0.5) gt 0.1
+if vop lt 0.3 or vop gt 0.8
   echo vref operating point wrong: $&vop
 end
 alter iinj ac = 1

@@ -31,19 +31,19 @@ xlow   low_in  0 0 vdd vdd low  sky130_fd_sc_hd__buf_2
 * -----------------------------------------------------------------------------
 * gm_cell alone: transfer, noise, output resistance and capacitance
 * -----------------------------------------------------------------------------
-vgm_inp  gm_inp 0 0.5 ac 1
-vgm_inn  gm_inn 0 0.5
-vgm_out  gm_out 0 0.5
+vgm_inp  gm_inp vref 0 ac 1
+vgm_inn  gm_inn vref 0
+vgm_out  gm_out vref 0
 hgm_i    gm_iout 0 vgm_out 1
 xgm      gm_inp gm_inn gm_out vbn vbp vddg 0 gm_cell
 
 * node capacitance, inn and out joined, inp moving with them
-vgm_cmp  gm_cmp 0 0.5
-vgm_cmn  gm_cmn 0 0.5
+vgm_cmp  gm_cmp vref 0
+vgm_cmn  gm_cmn vref 0
 xgm_cm   gm_cmp gm_cmn gm_cmn vbn vbp vdd 0 gm_cell
 
 * integrator offset, inn and out joined on a floating node
-vgm_offp gm_offp 0 0.5
+vgm_offp gm_offp vref 0
 xgm_off  gm_offp gm_offn gm_offn vbn vbp vdd 0 gm_cell
 cgm_off  gm_offn 0 1p
 
@@ -51,7 +51,7 @@ cgm_off  gm_offn 0 1p
 * integrator sections at code 1 and code 15, each loaded by its gain stage
 * -----------------------------------------------------------------------------
 * 10 mV step through a 10 kohm source
-vstep  step 0 pwl(0 0.5 1u 0.5 1.001u 0.51)
+vstep  step vref pwl(0 0 1u 0 1.001u 0.01)
 rstep  step sec_in 10k
 
 xgm1   sec_in node1 node1 vbn vbp vdds 0 gm_cell
@@ -75,23 +75,23 @@ xcbac15 cb15 0 high high high high low low low low vref 0 cap_bank
 * -----------------------------------------------------------------------------
 * gain_stage loop broken at fb, loaded by a gm_cell input and 20 fF wiring
 * -----------------------------------------------------------------------------
-vgs_in  gs_in 0 0.55
+vgs_in  gs_in vref 0.05
 xgs     gs_in gs_fb gs_out vref vbn vbp vdda 0 gain_stage
 vinj    gs_fb gs_out 0 ac 0
 iinj    0 gs_fb 0 ac 0
 xload   gs_out load_n load_n vbn vbp vdd 0 gm_cell
-vload   load_n 0 0.5
+vload   load_n vref 0
 cwire   gs_out 0 20f
 
 * same loop into the output follower, 140 fF input and 10 fF wiring
-vgsf_in gsf_in 0 0.55
+vgsf_in gsf_in vref 0.05
 xgsf    gsf_in gsf_fb gsf_out vref vbn vbp vdd 0 gain_stage
 vinjf   gsf_fb gsf_out 0 ac 0
 iinjf   0 gsf_fb 0 ac 0
 cfol    gsf_out 0 150f
 
 * closed loop into a gm_cell input, 20 mV step at 200 ns
-vgs_cl   gs_clin 0 pwl(0 0.5 200n 0.5 200.1n 0.52)
+vgs_cl   gs_clin vref pwl(0 0 200n 0 200.1n 0.02)
 xgs_cl   gs_clin gs_clo gs_clo vref vbn vbp vdd 0 gain_stage
 xload_cl gs_clo load_cln load_cln vbn vbp vdd 0 gm_cell
 cload_cl load_cln 0 1p
@@ -111,13 +111,13 @@ op
 let temp_k = v(temp_c) + 273.15
 let gm_supply = -i(vdd_gm)
 let gs_supply = -i(vdd_gain)
-let value = (v(gm_offn) - 0.5) * 1e3
+let value = (v(gm_offn) - v(vref)) * 1e3
 echo "gm_offset_mv = $&value"
 let value = (v(gs_offo) - v(vref)) * 1e3
 echo "gs_offset_mv = $&value"
 let value = v(vref)
 echo "vref_v = $&value"
-dc vgm_inp 0.5 0.76 0.005
+dc vgm_inp 0 0.26 0.005
 let iout = i(vgm_out)
 let gm = deriv(iout)
 let gm0 = gm[0]
@@ -156,23 +156,22 @@ echo "gm_noise_factor_1m = $&value"
 echo "gm_noise_factor = $&value"
 
 * -----------------------------------------------------------------------------
-* gm_cell output resistance at 0.5 and 0.75 V, node capacitance
+* gm_cell output resistance at vref and 0.25 V above, node capacitance
 * -----------------------------------------------------------------------------
 alter vgm_inp ac=0
 alter vgm_out ac=1
 ac lin 1 1e3 1e3
 let value = -1e-6 / real(i(vgm_out))
-echo "gm_rout_0v50_mohm = $&value"
 echo "gm_rout_mohm = $&value"
-alter vgm_inp dc=0.75
-alter vgm_inn dc=0.75
-alter vgm_out dc=0.75
+alter vgm_inp dc=0.25
+alter vgm_inn dc=0.25
+alter vgm_out dc=0.25
 ac lin 1 1e3 1e3
 let value = -1e-6 / real(i(vgm_out))
-echo "gm_rout_0v75_mohm = $&value"
-alter vgm_inp dc=0.5
-alter vgm_inn dc=0.5
-alter vgm_out dc=0.5
+echo "gm_rout_top_mohm = $&value"
+alter vgm_inp dc=0
+alter vgm_inn dc=0
+alter vgm_out dc=0
 ac lin 1 1e6 1e6
 let cout = -imag(i(vgm_out)) / (2*pi*1e6)
 set coutplot = $curplot
@@ -266,7 +265,7 @@ echo "sec_gain_supply_ua = $&value"
 * gain_stage closed-loop gain and supply
 * -----------------------------------------------------------------------------
 save all
-dc vgs_in 0.5 0.6 0.1
+dc vgs_in 0 0.1 0.1
 let gain = (v(gs_out)[1] - v(gs_out)[0]) / 0.1
 echo "gs_gain = $&gain"
 
@@ -342,8 +341,8 @@ if phcross > -999
 end
 let value = tmag[0]
 echo "gs_loop_gain_dc = $&value"
-* beta = R1/(R1 + R2) = 38/73
-let value = tmag[0] * 73 / 38
+* beta = R1/(R1 + R2) = 48.6/96.4
+let value = tmag[0] * 96.4 / 48.6
 echo "gs_open_loop_gain = $&value"
 if pm > -999
   let value = fcross / 1e6
