@@ -36,7 +36,7 @@ C {devices/lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=c0}
 C {devices/lab_pin.sym} 20 30 0 0 {name=l3 sig_type=std_logic lab=top0}
 C {devices/lab_pin.sym} 20 0 0 0 {name=l4 sig_type=std_logic lab=vss}
 T {Ron x C 1.3%% of 120 ns at tt, 2%% at ss_cold} 50 40 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 400 0 0 0 {name=C0_0 model=cap_mim_m3_1 W=13.9 L=13.9 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 400 0 0 0 {name=C0_0 model=cap_mim_m3_1 W=13.86 L=13.86 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 400 -30 0 0 {name=l5 sig_type=std_logic lab=top0}
 C {devices/lab_pin.sym} 400 30 0 0 {name=l6 sig_type=std_logic lab=bot}
 T {0.39 pF, one unit less the node parasitic of the gm_cell and gain stage, so odd codes land on code x unit} 450 40 0 0 0.15 0.15 {}
