@@ -5,7 +5,7 @@
 SHELL     := /bin/bash
 PDK_ROOT  ?= /opt/pdk
 XSCHEMRC  := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
-CELLS     := csa csa_return reset_ctrl tp_switch gm_cell cap_bank gain_stage out_follower bias
+CELLS     := csa csa_return reset_ctrl tp_switch gm_cell cap_bank cr_trim gain_stage out_follower bias
 NETLISTS  := $(CELLS:%=build/cells/%.spice)
 CONFIGS   := channel crossings csa
 CROSSINGS := ss_cold_low ff_hot_low ff_hot_high

@@ -122,7 +122,7 @@ C {devices/lab_pin.sym} 2400 30 0 0 {name=l24 sig_type=std_logic lab=st2}
 C {devices/lab_pin.sym} 2380 0 0 0 {name=l25 sig_type=std_logic lab=vss}
 T {matches Rt1} 2450 40 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2800 0 0 0 {name=M1
-L=4
+L=1
 W=80
 nf=4
 mult=1
@@ -139,9 +139,9 @@ C {devices/lab_pin.sym} 2820 30 0 0 {name=l26 sig_type=std_logic lab=xa}
 C {devices/lab_pin.sym} 2820 -30 0 0 {name=l27 sig_type=std_logic lab=s1}
 C {devices/lab_pin.sym} 2780 0 0 0 {name=l28 sig_type=std_logic lab=inp}
 C {devices/lab_pin.sym} 2820 0 0 0 {name=l29 sig_type=std_logic lab=s1}
-T {weak inversion, 320 um2 for the offset budget, own well} 2850 40 0 0 0.15 0.15 {}
+T {weak inversion; L 1 keeps Cgs/gm (transit delay, 13 ns at L 4) far below the 100 ns of code 1, so Gm has no corner-dependent phase lag; 80 um2 for the offset budget, own well} 2850 40 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 350 0 0 {name=M2
-L=4
+L=1
 W=80
 nf=4
 mult=1

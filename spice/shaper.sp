@@ -6,8 +6,11 @@
 * CR section: series bank from the CSA output, gm_cell returns the node to vref
 * -----------------------------------------------------------------------------
 * A unit group is either on the node (s high) or parked at vref (p high).
-.subckt cr_section csa_out node s0 s1 s2 s3 p0 p1 p2 p3 vref vbn vbp vdd vss
+* The fixed trim group (st, pt) is on whenever a code is: the node's own
+* parasitic divides the bank, and the trim evens the pulse height over codes.
+.subckt cr_section csa_out node s0 s1 s2 s3 p0 p1 p2 p3 st pt vref vbn vbp vdd vss
 xbank node csa_out s0 s1 s2 s3 p0 p1 p2 p3 vref vss cap_bank
+xtrim node csa_out st pt vref vss cr_trim
 xgm   vref node node vbn vbp vdd vss gm_cell
 
 * wire loads
@@ -55,7 +58,7 @@ xor1 c1 rst vss vss vdd vdd g1 sky130_fd_sc_hd__or2_1
 xor2 c2 rst vss vss vdd vdd g2 sky130_fd_sc_hd__or2_1
 xor3 c3 rst vss vss vdd vdd g3 sky130_fd_sc_hd__or2_1
 
-xcr  csa_out n0    r0 r1 r2 r3 park park park park vref vbn vbp vdd vss cr_section
+xcr  csa_out n0    r0 r1 r2 r3 park park park park hold park vref vbn vbp vdd vss cr_section
 xrc1 n0 n1 s1      g0 g1 g2 g3 vref vbn vbp vdd vss rc_section
 xrc2 s1 n2 s2      g0 g1 g2 g3 vref vbn vbp vdd vss rc_section
 xrc3 s2 n3 s3      g0 g1 g2 g3 vref vbn vbp vdd vss rc_section
