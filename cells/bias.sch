@@ -158,12 +158,12 @@ C {devices/lab_pin.sym} 1240 1560 0 0 {name=l98 sig_type=std_logic lab=sk}
 C {devices/lab_pin.sym} 1280 1590 2 0 {name=l99 sig_type=std_logic lab=iref}
 C {devices/lab_pin.sym} 1280 1560 2 0 {name=l100 sig_type=std_logic lab=vss}
 T {start-up injector into the reference diode} 1320 1600 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 1820 0 0 {name=M20 L=4 W=19.6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1820 0 0 {name=M20 L=4 W=9.8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 1790 2 0 {name=l201 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 20 1850 2 0 {name=l202 sig_type=std_logic lab=nr}
 C {devices/lab_pin.sym} -20 1820 0 0 {name=l203 sig_type=std_logic lab=vbp}
 C {devices/lab_pin.sym} 20 1820 2 0 {name=l204 sig_type=std_logic lab=vdd}
-T {10 uA follower bias of the replica, twice Mfb} 60 1860 0 0 0.15 0.15 {}
+T {5 uA follower bias of the replica, as Mfb, so M22 runs at the density of Mf} 60 1860 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 420 1820 0 0 {name=M21 L=5 W=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 440 1790 2 0 {name=l205 sig_type=std_logic lab=vt}
 C {devices/lab_pin.sym} 440 1850 2 0 {name=l206 sig_type=std_logic lab=sr}
@@ -175,9 +175,9 @@ C {devices/lab_pin.sym} 840 1790 0 0 {name=l209 sig_type=std_logic lab=sr}
 C {devices/lab_pin.sym} 840 1850 0 0 {name=l210 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 820 1820 0 0 {name=l211 sig_type=std_logic lab=vss}
 T {half of Rnd, the same 0.2 V drop} 900 1860 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1260 1820 0 0 {name=M22 L=0.5 W=80 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1260 1820 0 0 {name=M22 L=0.5 W=40 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1280 1790 2 0 {name=l212 sig_type=std_logic lab=nr}
 C {devices/lab_pin.sym} 1280 1850 2 0 {name=l213 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1240 1820 0 0 {name=l214 sig_type=std_logic lab=vt}
 C {devices/lab_pin.sym} 1280 1820 2 0 {name=l215 sig_type=std_logic lab=nr}
-T {replica of the gm_cell follower, twice Mf; vt lands where each gm_cell holds xa} 1320 1860 0 0 0.15 0.15 {}
+T {replica of the gm_cell follower, as Mf at the same current; vt lands where each gm_cell holds xa} 1320 1860 0 0 0.15 0.15 {}

@@ -12,7 +12,7 @@ C {devices/iopin.sym} -300 -40 0 0 {name=p5 lab=vbn}
 C {devices/iopin.sym} -300 0 0 0 {name=p6 lab=vbp}
 C {devices/iopin.sym} -300 40 0 0 {name=p7 lab=vdd}
 C {devices/iopin.sym} -300 80 0 0 {name=p8 lab=vss}
-T {gain_stage.sch  folded-cascode OTA, gain 2.02} -300 -330 0 0 0.2 0.2 {}
+T {gain_stage.sch  folded-cascode OTA, gain 2.04} -300 -330 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=Mt
 L=4
 W=26
@@ -31,7 +31,7 @@ C {devices/lab_pin.sym} 20 30 0 0 {name=l1 sig_type=std_logic lab=s}
 C {devices/lab_pin.sym} 20 -30 0 0 {name=l2 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l3 sig_type=std_logic lab=vbp}
 C {devices/lab_pin.sym} 20 0 0 0 {name=l4 sig_type=std_logic lab=vdd}
-T {13 uA tail, two 13 um fingers on vbp} 50 40 0 0 0.15 0.15 {}
+T {13 uA tail, two 13 um fingers on vbp: at 11 uA the slower stage moves code 1 out of its peaking window at ff_hot_high} 50 40 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 0 0 0 {name=M1
 L=1
 W=60
@@ -224,7 +224,7 @@ C {devices/lab_pin.sym} 820 350 0 0 {name=l44 sig_type=std_logic lab=vdd}
 T {matches M9} 850 390 0 0 0.15 0.15 {}
 C {sky130_fd_pr/res_high_po.sym} 0 1050 0 0 {name=R2[35:0]
 W=0.35
-L=48.88
+L=49.32
 model=res_high_po
 spiceprefix=X
 mult=1
@@ -232,10 +232,10 @@ mult=1
 C {devices/lab_pin.sym} 0 1020 0 0 {name=l200 sig_type=std_logic lab=fb,r2[34:0]}
 C {devices/lab_pin.sym} 0 1080 0 0 {name=l201 sig_type=std_logic lab=r2[34:0],x}
 C {devices/lab_pin.sym} -20 1050 0 0 {name=l202 sig_type=std_logic lab=vss}
-T {R2, 36 segments, so its parasitic stays spread along the feedback path} 50 1090 0 0 0.15 0.15 {}
+T {R2, 36 x 49.32 um (1.65 Mohm): with R1 sets the gain 2.04, four stages 17.3 centre the charge gain over the crossings; 36 segments keep its parasitic spread along the feedback path} 50 1090 0 0 0.15 0.15 {}
 C {sky130_fd_pr/res_high_po.sym} 400 1050 0 0 {name=R1[35:0]
 W=0.35
-L=47.53
+L=47.11
 model=res_high_po
 spiceprefix=X
 mult=1
@@ -243,12 +243,12 @@ mult=1
 C {devices/lab_pin.sym} 400 1020 0 0 {name=l203 sig_type=std_logic lab=x,r1[34:0]}
 C {devices/lab_pin.sym} 400 1080 0 0 {name=l204 sig_type=std_logic lab=r1[34:0],vref}
 C {devices/lab_pin.sym} 380 1050 0 0 {name=l205 sig_type=std_logic lab=vss}
-T {R1, 36 segments like R2} 450 1090 0 0 0.15 0.15 {}
+T {R1, 36 x 47.11 um (1.58 Mohm): large enough that the divider loads the OTA output by under 1 percent of its gain; segments like R2} 450 1090 0 0 0.15 0.15 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 800 1050 0 0 {name=C2 model=cap_mim_m3_1 W=12 L=12 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 800 1020 0 0 {name=l206 sig_type=std_logic lab=fb}
 C {devices/lab_pin.sym} 800 1080 0 0 {name=l207 sig_type=std_logic lab=x}
 T {0.3 pF; C2 and C1 follow the ratio of R2 to R1, so the gain stays flat to 1 MHz} 850 1090 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 1050 0 0 {name=C1 model=cap_mim_m3_1 W=10.65 L=10.65 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 1050 0 0 {name=C1 model=cap_mim_m3_1 W=10.78 L=10.78 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1200 1020 0 0 {name=l208 sig_type=std_logic lab=x}
 C {devices/lab_pin.sym} 1200 1080 0 0 {name=l209 sig_type=std_logic lab=vref}
 T {below C2 by the capacitance of the gate of M2 and of R1} 1250 1090 0 0 0.15 0.15 {}

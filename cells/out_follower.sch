@@ -31,8 +31,8 @@ C {devices/lab_pin.sym} 20 0 0 0 {name=l4 sig_type=std_logic lab=out}
 T {own n-well, weak inversion for a low baseline, small gate so the last gain stage stays stable} 50 40 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 400 0 0 0 {name=M2
 L=1
-W=200
-nf=10
+W=100
+nf=5
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -47,7 +47,7 @@ C {devices/lab_pin.sym} 420 30 0 0 {name=l5 sig_type=std_logic lab=out}
 C {devices/lab_pin.sym} 420 -30 0 0 {name=l6 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 380 0 0 0 {name=l7 sig_type=std_logic lab=pd}
 C {devices/lab_pin.sym} 420 0 0 0 {name=l8 sig_type=std_logic lab=vdd}
-T {20 uA, ten times Md; weak inversion leaves the output 0.1 V from vdd} 450 40 0 0 0.15 0.15 {}
+T {10 uA, five times Md: slews the 2 pF receiver at 5 V/us, ten times a full pulse edge, and keeps the channel under 0.9 mW at ff_hot; weak inversion leaves the output 0.1 V from vdd} 450 40 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 800 0 0 0 {name=Md
 L=1
 W=20

@@ -7,6 +7,9 @@ front_end: csa, reset_ctrl and tp_switch on the real bias cell and CR section
 .option rshunt=1e12
 * gmin is lowered so it does not mask the sub-pA reset leakage
 .option gmin=1e-15
+* every DC point solves all six bias copies; more iterations a point spare
+* the gmin fallback
+.option itl2=500
 
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
@@ -17,8 +20,10 @@ vdd     vdd    0    {vdd}
 vss     vss    0    0
 * the CSA has its own supply source so its current can be read
 vddcsa  vddc   0    {vdd}
-* the loop and gain copies are powered only for the AC and DC runs
+* the loop copies are powered only for the AC runs
 vddl    vddl   0    0
+* the open-loop gain copy has its own, powered only for the DC sweeps
+vddg    vddg   0    0
 .csparam vdd_level = {vdd}
 
 iref    vss    irn  10u
@@ -122,11 +127,11 @@ iz_rout   0        a_rout   dc 0 ac 1
 irefg   vss    irng 10u
 rrefg   irng   vss  10meg
 virefg  irng   irg  0
-xbiasg  irg vbng vbpg vbncg vbpcg vrefg vddl vss bias
+xbiasg  irg vbng vbpg vbncg vbpcg vrefg vddg vss bias
 * the inductor is a short for the DC sweeps
 vgin    gsrc   0    0.55
 lgin    gsrc   gin  1e9
-xcsag   gin gout gout gout tpng vss vbng vbpg vbncg vbpcg vddl vss csa
+xcsag   gin gout gout gout tpng vss vbng vbpg vbncg vbpcg vddg vss csa
 ctpg    tpng   vss  60f
 
 * -----------------------------------------------------------------------------
@@ -279,7 +284,10 @@ set pm_reset_text = $&pm_reset
 set fc_reset_text = $&fc_reset_mhz
 
 * open-loop gain, coarse sweep to centre a fine one
-dc vgin 0.35 0.8 0.001
+* only the gain copy is powered, so each DC point solves one bias cell
+alter vddl dc = 0
+alter vddg dc = $&vdd_level
+dc vgin 0.35 0.8 0.005
 let v_mid = -1e30
 meas dc v_mid find v(gin) when v(gout)=0.9
 if v_mid < -1e29
@@ -287,9 +295,14 @@ if v_mid < -1e29
   set failed = 1
   let v_mid = 0.5
 end
+* a 0.1 mV sweep over the 5 mV steps finds the crossing again
+let lo = v_mid - 5e-3
+let hi = v_mid + 5e-3
+dc vgin $&lo $&hi 1e-4
+meas dc v_mid find v(gin) when v(gout)=0.9
 let lo = v_mid - 4e-4
 let hi = v_mid + 4e-4
-dc vgin $&lo $&hi 2e-6
+dc vgin $&lo $&hi 1e-5
 let gain = -deriv(v(gout))
 let gain_max = -1e30
 let top = -1e30
