@@ -11,7 +11,7 @@ CONFIGS   := channel crossings csa
 CROSSINGS := ss_cold_low ff_hot_low ff_hot_high
 CORNER    ?= tt
 BENCH     ?= channel
-BLOCKS    := bias front_end csa out_follower shaper_section
+BLOCKS    := bias front_end csa_gain csa out_follower shaper_section
 
 # a corner of the crossings is simulated through their configuration
 CONFIG    ?= $(if $(filter $(CORNER),$(CROSSINGS)),crossings,channel)

@@ -1,15 +1,12 @@
 front_end: csa, reset_ctrl and tp_switch on the real bias cell and CR section
 * =============================================================================
-* front_end.sp  --  front-end block bench, transient, loops and gain
+* front_end.sp  --  front-end block bench, transient and loops
 * =============================================================================
 
 .option num_threads=1
 .option rshunt=1e12
 * gmin is lowered so it does not mask the sub-pA reset leakage
 .option gmin=1e-15
-* every DC point solves all six bias copies; more iterations a point spare
-* the gmin fallback
-.option itl2=500
 
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
@@ -22,8 +19,6 @@ vss     vss    0    0
 vddcsa  vddc   0    {vdd}
 * the loop copies are powered only for the AC runs
 vddl    vddl   0    0
-* the open-loop gain copy has its own, powered only for the DC sweeps
-vddg    vddg   0    0
 .csparam vdd_level = {vdd}
 
 iref    vss    irn  10u
@@ -123,16 +118,6 @@ xrout   a_rout b_rout fb_rout in_rout vss vss vddl vddl vddl vddl vtph vtpl vddl
 vp_rout   b_rout   a_rout   0
 iz_rout   0        a_rout   dc 0 ac 1
 
-* open-loop gain against output level, input driven
-irefg   vss    irng 10u
-rrefg   irng   vss  10meg
-virefg  irng   irg  0
-xbiasg  irg vbng vbpg vbncg vbpcg vrefg vddg vss bias
-* the inductor is a short for the DC sweeps
-vgin    gsrc   0    0.55
-lgin    gsrc   gin  1e9
-xcsag   gin gout gout gout tpng vss vbng vbpg vbncg vbpcg vddg vss csa
-ctpg    tpng   vss  60f
 
 * -----------------------------------------------------------------------------
 * run and figures
@@ -140,7 +125,7 @@ ctpg    tpng   vss  60f
 .control
 set failed = 0
 save csa_out in rstg blank rst i(vcrb) i(vddcsa)
-save a_open1 b_open1 a_open15 b_open15 a_reset b_reset a_rout i(vp_open1) i(vp_open15) i(vp_reset) i(v.xrout.vload) gin gout
+save a_open1 b_open1 a_open15 b_open15 a_reset b_reset a_rout i(vp_open1) i(vp_open15) i(vp_reset) i(v.xrout.vload)
 save @m.xcsa.xm15.msky130_fd_pr__nfet_01v8[id] @m.xcsa.xm15.msky130_fd_pr__nfet_01v8[ibs]
 tran 1n 19.5u 0 2n
 let q_e = 9000
@@ -283,46 +268,12 @@ set fc_open_text = $&fc_open_mhz
 set pm_reset_text = $&pm_reset
 set fc_reset_text = $&fc_reset_mhz
 
-* open-loop gain, coarse sweep to centre a fine one
-* only the gain copy is powered, so each DC point solves one bias cell
-alter vddl dc = 0
-alter vddg dc = $&vdd_level
-dc vgin 0.35 0.8 0.005
-let v_mid = -1e30
-meas dc v_mid find v(gin) when v(gout)=0.9
-if v_mid < -1e29
-  echo "measurement v_mid failed"
-  set failed = 1
-  let v_mid = 0.5
-end
-* a 0.1 mV sweep over the 5 mV steps finds the crossing again
-let lo = v_mid - 5e-3
-let hi = v_mid + 5e-3
-dc vgin $&lo $&hi 1e-4
-meas dc v_mid find v(gin) when v(gout)=0.9
-let lo = v_mid - 4e-4
-let hi = v_mid + 4e-4
-dc vgin $&lo $&hi 1e-5
-let gain = -deriv(v(gout))
-let gain_max = -1e30
-let top = -1e30
-meas dc gain_max max gain
-meas dc top find v(gout) when gain=1500 cross=1
-foreach name gain_max top
-  if $name < -1e29
-    echo "measurement $name failed"
-    set failed = 1
-  end
-end
-
 if $failed = 0
   echo "rout_kohm = $rout_text"
   echo "csa_pm_open_deg = $pm_open_text"
   echo "csa_fc_open_mhz = $fc_open_text"
   echo "csa_pm_reset_deg = $pm_reset_text"
   echo "csa_fc_reset_mhz = $fc_reset_text"
-  echo "top_v = $&top"
-  echo "gain_max = $&gain_max"
 else
   echo "front_end failed"
 end
