@@ -175,7 +175,7 @@ C {devices/lab_pin.sym} 840 1790 0 0 {name=l209 sig_type=std_logic lab=sr}
 C {devices/lab_pin.sym} 840 1850 0 0 {name=l210 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 820 1820 0 0 {name=l211 sig_type=std_logic lab=vss}
 T {half of Rnd, the same 0.2 V drop} 900 1860 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1260 1820 0 0 {name=M22 L=0.5 W=40 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1260 1820 0 0 {name=M22 L=0.5 W=80 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1280 1790 2 0 {name=l212 sig_type=std_logic lab=nr}
 C {devices/lab_pin.sym} 1280 1850 2 0 {name=l213 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1240 1820 0 0 {name=l214 sig_type=std_logic lab=vt}

@@ -71,8 +71,8 @@ C {devices/lab_pin.sym} 780 0 0 0 {name=l11 sig_type=std_logic lab=x}
 C {devices/lab_pin.sym} 820 0 0 0 {name=l12 sig_type=std_logic lab=s}
 T {matches M1} 850 40 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 0 0 0 {name=M3
-L=4
-W=6
+L=2
+W=12
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -88,10 +88,10 @@ C {devices/lab_pin.sym} 1220 -30 0 0 {name=l13 sig_type=std_logic lab=f1}
 C {devices/lab_pin.sym} 1220 30 0 0 {name=l14 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1180 0 0 0 {name=l15 sig_type=std_logic lab=g}
 C {devices/lab_pin.sym} 1220 0 0 0 {name=l16 sig_type=std_logic lab=vss}
-T {folding sink, 24 um2 against its share of the offset} 1250 40 0 0 0.15 0.15 {}
+T {folding sink, 24 um2 against its share of the offset; W/L 6 keeps Vdsat near 0.1 V, so the output can rest at 0.27 V at ss_cold_low} 1250 40 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1600 0 0 0 {name=M4
-L=4
-W=6
+L=2
+W=12
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -224,7 +224,7 @@ C {devices/lab_pin.sym} 820 350 0 0 {name=l44 sig_type=std_logic lab=vdd}
 T {matches M9} 850 390 0 0 0.15 0.15 {}
 C {sky130_fd_pr/res_high_po.sym} 0 1050 0 0 {name=R2[35:0]
 W=0.35
-L=49.32
+L=49.23
 model=res_high_po
 spiceprefix=X
 mult=1
@@ -232,10 +232,10 @@ mult=1
 C {devices/lab_pin.sym} 0 1020 0 0 {name=l200 sig_type=std_logic lab=fb,r2[34:0]}
 C {devices/lab_pin.sym} 0 1080 0 0 {name=l201 sig_type=std_logic lab=r2[34:0],x}
 C {devices/lab_pin.sym} -20 1050 0 0 {name=l202 sig_type=std_logic lab=vss}
-T {R2, 36 x 49.32 um (1.65 Mohm): with R1 sets the gain 2.04, four stages 17.3 centre the charge gain over the crossings; 36 segments keep its parasitic spread along the feedback path} 50 1090 0 0 0.15 0.15 {}
+T {R2, 36 x 49.23 um (1.65 Mohm): with R1 sets the gain 2.04, four stages 17.3 centre the charge gain over the crossings; 36 segments keep its parasitic spread along the feedback path} 50 1090 0 0 0.15 0.15 {}
 C {sky130_fd_pr/res_high_po.sym} 400 1050 0 0 {name=R1[35:0]
 W=0.35
-L=47.11
+L=47.19
 model=res_high_po
 spiceprefix=X
 mult=1
@@ -243,12 +243,12 @@ mult=1
 C {devices/lab_pin.sym} 400 1020 0 0 {name=l203 sig_type=std_logic lab=x,r1[34:0]}
 C {devices/lab_pin.sym} 400 1080 0 0 {name=l204 sig_type=std_logic lab=r1[34:0],vref}
 C {devices/lab_pin.sym} 380 1050 0 0 {name=l205 sig_type=std_logic lab=vss}
-T {R1, 36 x 47.11 um (1.58 Mohm): large enough that the divider loads the OTA output by under 1 percent of its gain; segments like R2} 450 1090 0 0 0.15 0.15 {}
+T {R1, 36 x 47.19 um (1.58 Mohm): large enough that the divider loads the OTA output by under 1 percent of its gain; segments like R2} 450 1090 0 0 0.15 0.15 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 800 1050 0 0 {name=C2 model=cap_mim_m3_1 W=12 L=12 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 800 1020 0 0 {name=l206 sig_type=std_logic lab=fb}
 C {devices/lab_pin.sym} 800 1080 0 0 {name=l207 sig_type=std_logic lab=x}
 T {0.3 pF; C2 and C1 follow the ratio of R2 to R1, so the gain stays flat to 1 MHz} 850 1090 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 1050 0 0 {name=C1 model=cap_mim_m3_1 W=10.78 L=10.78 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 1050 0 0 {name=C1 model=cap_mim_m3_1 W=10.76 L=10.76 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1200 1020 0 0 {name=l208 sig_type=std_logic lab=x}
 C {devices/lab_pin.sym} 1200 1080 0 0 {name=l209 sig_type=std_logic lab=vref}
 T {below C2 by the capacitance of the gate of M2 and of R1} 1250 1090 0 0 0.15 0.15 {}

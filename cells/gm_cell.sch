@@ -240,8 +240,8 @@ C {devices/lab_pin.sym} 2800 380 0 0 {name=l54 sig_type=std_logic lab=vss}
 T {matches Cbn} 2850 390 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 700 0 0 {name=Mf
 L=0.5
-W=40
-nf=4
+W=80
+nf=8
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -256,7 +256,7 @@ C {devices/lab_pin.sym} 20 730 0 0 {name=l55 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 20 670 0 0 {name=l56 sig_type=std_logic lab=ng}
 C {devices/lab_pin.sym} -20 700 0 0 {name=l57 sig_type=std_logic lab=xa}
 C {devices/lab_pin.sym} 20 700 0 0 {name=l58 sig_type=std_logic lab=ng}
-T {drives the mirror gates; xa sits at the replica level of vref, so Mnd and Ms see one drain voltage} 50 740 0 0 0.15 0.15 {}
+T {drives the mirror gates; xa sits at the replica level of vref, so Mnd and Ms see one drain voltage; 80/0.5 keeps its Vsg low, which leaves Ms 0.21 V of Vds at ss_cold_low} 50 740 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 700 0 0 {name=Mfb
 L=20
 W=60

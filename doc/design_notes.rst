@@ -422,45 +422,122 @@ into ``in``. The shunt that every bench puts on each node read there as
 11 Shaper at the crossings
 ==========================
 
-The landed shaper meets its rows at tt, ss_cold and ff_hot but not at the
-crossings (``signoff``, crossings, with the extracted csa). The output
-rests near 1.18 V at ss_cold_low, so a 9000 e- pulse at 285 mV/fC clips
-under the follower and the INL is 2.5 %. The peaking time at code 1 is
+The first landed shaper met its rows at tt, ss_cold and ff_hot but not at
+the crossings (``signoff``, crossings, with the extracted csa). The output
+rested near 1.18 V at ss_cold_low, so a 9000 e- pulse at 285 mV/fC clipped
+under the follower and the INL was 2.5 %. The peaking time at code 1 was
 0.696 us at ff_hot_high, because the sections' Gm falls with temperature
 while the passives at their high corner already lengthen the time
 constant. The chain from the CR node to ``out`` is DC-coupled with a gain
-of about 15, and with mismatch the output's resting level spreads by about
-0.2 V rms at tt (``signoff sim``, channel, tt, five samples), which takes
+of about 15, and with mismatch the output's resting level spread by about
+0.2 V rms at tt (``signoff sim``, channel, tt, five samples), which took
 one of five samples at ss_cold out of the gain window.
 
-A revision of the shaper's cells was designed and benched at all six
-corners but is not in the design, because it moves the code-1 gain out of
-the window at two corners where the landed shaper meets it. It has a
-buffered, degenerated NMOS mirror in the gm_cell (offset 0.06 mV at tt,
-noise factor 8.3 against 15.4), ``vref`` copied from the gm_cell's mirror
-node (0.35 V at ss_cold_low, 0.75 V at ff_hot_high), a gain stage with a
-60/1 lvt pair and compensated feedback, and a follower with a low-Vdsat
-source whose linear top is 1.50 V at ss, -20 C, 1.62 V. With it the INL is
-0.41 % at ss_cold_low (0.21 to 0.61 % over five samples), the output
-offset sigma about 30 mV, and code 1 peaks at 0.3754 us at ss_cold_low and
-0.6248 us at ff_hot_high (``signoff sim``, peaking). The channel bench then
-reads a code-1 gain of 194.9 mV/fC at ss_cold and 315.4 mV/fC at ff_hot
-against 211 and 283 mV/fC at code 15, two and three misses. The code-1
-gain departs from the code-2 gain by -4 to +6 % over the passive corners,
-because the gm_cell and gain-stage parasitics do not scale with the bank,
-and the front end's charge gain already spans about 1.5 over the cap
-corners. The series 3 x 3 um MIM units of Cf move by +18 and -16 % at the
-cap corners, since the kit's width term adds to the area term on so small
-a unit. At tt, 1.8 V and 27 C the passive corners alone move the landed
-channel's gain from 284.8 mV/fC (low) to 207.6 mV/fC (high), a ratio of
-1.37 against the window's 1.5 (``signoff sim`` of the gain bench, with the
-extracted csa, through a configuration of those two corners written for
-the run and not kept), so the gain window has little room for anything else. Larger Cf and
-Ctest units, in longer series strings, would cut the width term.
+The shaper's cells were revised. The gm_cell has a buffered, degenerated
+NMOS mirror (offset 0.22 mV at tt, noise factor 8.2 against 15.4), ``vref``
+is copied from the gm_cell's mirror node (0.35 V at ss_cold_low, 0.75 V at
+ff_hot_high), the gain stage has a 60/1 lvt pair and compensated feedback,
+and the follower has a low-Vdsat source. With it the INL at ss_cold_low is
+0.48 % and 0.28 to 0.55 % over five samples (``signoff sim``, crossings,
+linearity, ss_cold_low), and the output's resting level spreads by 33 mV
+rms at ss_cold over five samples (``signoff sim``, channel, ss_cold). The
+first cut of this revision failed in two ways, given in 11.1 and 11.3.
 
-The peaking time at code 15 was tried three times on that revision, each
-run as ``signoff sim signoff/crossings.toml peaking`` at ss_cold_low and
-ff_hot_high. The window is 5.625 to 9.375 us.
+11.1 Code-dependent gain
+------------------------
+
+With the first cut the channel bench read a code-1 gain of 331.2 mV/fC at
+ff_hot against 297.9 mV/fC at code 2 (``signoff sim``, channel and gain,
+ff_hot, schematic), three misses. The shaper alone, driven by an ideal
+100 mV step (a scratch ngspice deck built from the peaking bench's
+netlist, not kept), gave a code-1 pulse 6 % below the code-15 pulse at ss_cold and
+10 % above it at ff_hot.
+
+Cause: the gm_cell's input pair (80/4 lvt) has a transit time Cgs/gm of 9
+ns at ss_cold, 13 ns at tt and 19 ns at ff_hot, so its Gm lags by 4 to 15
+degrees at 1.6 MHz, the band of code 1. The lag acts on each node as a
+negative capacitance and peaks the integrators, by an amount that follows
+the MOS corner; at code 15 the band is fifteen times lower and the lag does
+not count. A mirror follower at three times its current and a mirror
+without its bypass capacitors left the lag as it was (a scratch deck of one
+gm_cell, not kept); the pair's length sets it.
+
+Fix: the pair at L 1 (80/1). Its lag is -5 to 0 degrees over the three
+corners and the code-1 to code-15 ratio moves by 1.4 %, but code 1 then
+sat 13 % low at every corner. The CR node carries about 85 fF of its own
+(the gates of two gm_cells, drains and switches), which divides the bank:
+C/(C + Cp) is 0.82 at code 1 and 0.99 at code 15. A fixed trim group on
+the CR node, on whenever a code is (``cr_trim``), lengthens the CR time
+constant just enough to make the loss up: to first order it needs the
+integrator node's parasitic plus a quarter of the CR node's, about 77 fF,
+a 6 x 6 um MIM. The variants, as the code-1 to code-15 ratio of the shaper
+alone:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Variant
+     - tt
+     - ss_cold
+     - ff_hot
+   * - pair 80/4 (first cut)
+     - 1.021
+     - 0.938
+     - 1.099
+   * - pair 80/2
+     - 0.906
+     - 0.872
+     - 0.926
+   * - pair 80/1
+     - 0.870
+     - 0.858
+     - 0.863
+   * - pair 80/1, trim 5 x 5 um
+     - 0.958
+     - 0.949
+     - 0.950
+   * - pair 80/1, trim 7 x 7 um
+     - 1.035
+     - 1.026
+     - 1.028
+
+With the 6 x 6 um trim the peaking bench reads 169.44 mV at code 1 and
+169.31 mV at code 15 at tt (``signoff sim``, peaking, tt, schematic). The
+shorter pair lowered the shaper's gain by 8 to 12 %, and the gain stage
+went from 1.97 to 2.04 (section 11.2).
+
+11.2 Gain over the six corners
+------------------------------
+
+The charge gain spans about 1.44 over the six corners, mostly from Cf:
+the csa's step moves by 1.40 between ss_cold and ff_hot (``signoff sim``,
+csa.toml, schematic). Each gain stage is 2.04 (R2 of 36 x 49.32 um over R1
+of 36 x 47.11 um), set from the extracted runs so that the lowest figure
+(the gain bench at ff_hot_high) and the highest (the code-15 pulse of the
+channel bench at ss_cold_low) keep about 2 % each to their limits: 204.5
+and 293.9 mV/fC, and 253.9 mV/fC at tt (``signoff sim``, gain and channel,
+with the extracted csa). Larger Cf and Ctest units, in longer series
+strings, would cut the width term of the MIM and widen that margin; they
+are not drawn yet.
+
+11.3 Power
+----------
+
+The revised shaper drew 0.930 mW at ff_hot against the 0.9 mW that the
+channel keeps for a later noise revision (``signoff sim``, power, ff_hot),
+0.16 mW above the first landed shaper (0.769 mW). The output follower's
+source went from 20 to 10 uA, which still slews the 2 pF receiver at
+5 V/us, and the replica follower in ``bias`` from 10 to 5 uA, at the
+density of the gm_cell's own: 0.8975 mW. A gain-stage tail of 11 uA
+instead of 13 gave 0.882 mW but moved code 1 to 0.626 us at ff_hot_high
+(``signoff sim``, channel, ff_hot_high), and was not kept.
+
+11.4 Peaking time at code 1
+---------------------------
+
+The window is 0.375 to 0.625 us, a ratio of 1.667; each attempt was run as
+``signoff sim signoff/crossings.toml`` of the bench named, at ss_cold_low
+and ff_hot_high.
 
 .. list-table::
    :header-rows: 1
@@ -470,7 +547,55 @@ ff_hot_high. The window is 5.625 to 9.375 us.
      - ss_cold_low
      - ff_hot_high
    * - 0
-     - landed design
+     - first landed shaper (``signoff``, crossings, extracted csa)
+     - 0.397 us
+     - 0.696 us
+   * - 1
+     - revised shaper, pair 80/4, bit 0 of the bank 13.86 um (peaking,
+       schematic); the code-1 gain was then out of its window at ff_hot
+       (11.1)
+     - 0.3752 us
+     - 0.6249 us
+   * - 2
+     - pair 80/1 and the trim group (channel, extracted csa)
+     - 0.362 us
+     - 0.615 us
+   * - 3
+     - gm_cell tails doubled to 3.3 uA, R 1528 um, mirrors and the vref
+       replica scaled (peaking, schematic); not kept: code 15 spread to
+       5.73 and 10.59 us, the code-1 pulse fell 16 % below code 15 at
+       ss_cold_low, and at tt the output drifted by 50 mV in the
+       microsecond before the charge
+     - 0.402 us
+     - 0.669 us
+
+Gm is 2/(R + 2/gm) with 2/gm about 30 % of the total; gm follows the fixed
+tail current over the absolute temperature, so Gm falls by about 14 % from
+-20 C to 85 C on top of the poly resistor's own coefficient. The passive
+corners alone move the code-1 time constant by about 1.60 (less than at
+code 15, because a tenth of the code-1 node capacitance is MOS
+parasitic). Attempt 3 shows that a smaller 2/gm share brings the ratio to
+1.664, inside the window, but not yet in a working channel; a tail current
+that rises with temperature would do the same without the extra current.
+The row stays pending with its best figure from the design, 0.362 us at
+ss_cold_low.
+
+11.5 Peaking time at code 15
+----------------------------
+
+The peaking time at code 15 was tried three times on the revised shaper
+with the 80/4 pair, each run as ``signoff sim signoff/crossings.toml
+peaking`` at ss_cold_low and ff_hot_high. The window is 5.625 to 9.375 us.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Change
+     - ss_cold_low
+     - ff_hot_high
+   * - 0
+     - first landed shaper
      - 5.05 us
      - 9.52 us
    * - 1
@@ -489,5 +614,7 @@ ff_hot_high. The window is 5.625 to 9.375 us.
 
 The passive corners alone move the time constant by 1.61 to 1.62 and
 temperature and process by another 1.12, against the window's 1.67. The
-row stays open with these figures. Attempt 3 also lowered the code-1 gain
-by 9 %, and a 1.5 um resistor gave 5.296 and 9.560 us.
+row stays open. Attempt 3 also lowered the code-1 gain by 9 %, and a 1.5 um
+resistor gave 5.296 and 9.560 us. The design as it stands, with the 80/1
+pair and the trim group, gives 5.33 and 9.53 us (``signoff sim``, channel,
+extracted csa), and attempt 3 of 11.4 gave 5.73 and 10.59 us.

@@ -60,11 +60,14 @@ proc post::wave {dir {name out}} {
     return [list [measure::column $table time] [measure::column $table "v($name)"]]
 }
 
-# amplitude, peaking time and baseline of one scheduled event
+# amplitude, peaking time and baseline of one scheduled event; the window
+# runs 2.5 peaking times, and at least 2 us past the nominal peak, so that a
+# code-1 pulse four times slow still peaks inside it and reads as a miss
 proc post::event_pulse {t v event} {
     lassign $event kind time electrons code
     set nominal [expr {$code * 0.5e-6}]
-    return [measure::pulse $t $v $time [expr {$time + 2.5 * $nominal}]]
+    set span [expr {max(2.5 * $nominal, $nominal + 2.0e-6)}]
+    return [measure::pulse $t $v $time [expr {$time + $span}]]
 }
 
 proc post::figure {name value} {

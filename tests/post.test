@@ -82,6 +82,13 @@ test channel-4 {half the gain is one miss} -body {
     post::channel $dir
 } -match glob -output "*gain 125.0 mV/fC*misses = 1\n"
 
+test channel-6 {a code-1 pulse peaking at 1.3 us is read, as one miss} -body {
+    set dir [makeDirectory channel_slower]
+    write_pulses $dir 0.9 [list [list 2e-6 $full 325e-9]] 8e-6 2e-9
+    write_file [file join $dir schedule.txt] "charge 2e-6 9000 1\n"
+    post::channel $dir
+} -match glob -output "*peaking 1.300 us*misses = 1\n"
+
 test channel-5 {a missing record fails} -body {
     set dir [makeDirectory channel_empty]
     write_file [file join $dir schedule.txt] "charge 2e-6 9000 1\n"
