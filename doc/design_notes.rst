@@ -437,11 +437,10 @@ The shaper's cells were revised. The gm_cell has a buffered, degenerated
 NMOS mirror (offset 0.22 mV at tt, noise factor 8.2 against 15.4), ``vref``
 is copied from the gm_cell's mirror node (0.35 V at ss_cold_low, 0.75 V at
 ff_hot_high), the gain stage has a 60/1 lvt pair and compensated feedback,
-and the follower has a low-Vdsat source. With it the INL at ss_cold_low is
-0.48 % and 0.28 to 0.55 % over five samples (``signoff sim``, crossings,
-linearity, ss_cold_low), and the output's resting level spreads by 33 mV
-rms at ss_cold over five samples (``signoff sim``, channel, ss_cold). The
-first cut of this revision failed in two ways, given in 11.1 and 11.3.
+and the follower has a low-Vdsat source. With it the output's resting
+level spreads by 33 mV rms at ss_cold over five samples (``signoff sim``,
+channel, ss_cold, schematic). The first cut of this revision failed in
+three ways, given in 11.1, 11.3 and 11.5.
 
 11.1 Code-dependent gain
 ------------------------
@@ -580,7 +579,32 @@ that rises with temperature would do the same without the extra current.
 The row stays pending with its best figure from the design, 0.362 us at
 ss_cold_low.
 
-11.5 Peaking time at code 15
+11.5 Linearity with mismatch at ss_cold_low
+-------------------------------------------
+
+With the 80/1 pair the INL at ss_cold_low was 0.50 % on its own but 1.46 %
+in one of five mismatch samples (``signoff``, crossings, extracted csa).
+In that sample the output rested 0.10 V lower and the gain per electron
+rose by 8 % from the smallest charge to the largest. ``vref`` is 0.345 V
+there, and every node of the chain rests near it. Two things sat at their
+edge. The gain stage's folding sink (6/4) had a Vdsat of 0.19 V with 27 mV
+to spare, so its output could not go below about 0.32 V. The gm_cell's
+mirror output Ms had 0.17 V of Vds against a Vdsat of 0.10 V, and its
+output conductance fell as the node rose, so each of the five sections
+added about 0.6 % of expansion (shaper alone, 20 and 170 mV steps, in a
+scratch deck that was not kept).
+
+Fixes: the sink at 12/2, the same area and so the same share of the
+offset, has a Vdsat of 0.11 V and lets the output rest down to about
+0.23 V; this gave 1.07 % in the same sample. The mirror follower Mf at
+80/0.5 (and its replica in ``bias``) has a lower Vsg, which raises ``xa``
+and ``vref`` by 37 mV at ss_cold_low and gives Ms 0.21 V of Vds. The
+expansion of the shaper alone fell from 3.3 % to 1.3 %, and the INL at
+ss_cold_low is 0.20 %, 0.11 to 0.45 % over five samples (``signoff sim``,
+crossings, linearity, ss_cold_low, extracted csa). The gain at ss_cold_low
+rose by about 2 %, and the gain stage's resistors were trimmed by 0.2 %.
+
+11.6 Peaking time at code 15
 ----------------------------
 
 The peaking time at code 15 was tried three times on the revised shaper
@@ -618,3 +642,32 @@ row stays open. Attempt 3 also lowered the code-1 gain by 9 %, and a 1.5 um
 resistor gave 5.296 and 9.560 us. The design as it stands, with the 80/1
 pair and the trim group, gives 5.33 and 9.53 us (``signoff sim``, channel,
 extracted csa), and attempt 3 of 11.4 gave 5.73 and 10.59 us.
+
+12 Bench failures
+=================
+
+12.1 Front-end block bench
+--------------------------
+
+With the revised ``bias`` the front-end block bench did not finish at tt
+within 20 minutes: its DC sweeps of the open-loop gain (851 points) solved
+the whole deck at every point, with the loop copies powered, and each
+point fell back to gmin stepping. The open-loop gain now has a deck of its
+own, ``benches/blocks/csa_gain.sp`` (the csa on its own bias cell, 271
+points, 10 s at tt: gain 6730, top of ``csa_out`` 1.47 V, schematic), and
+``front_end`` keeps the transient and the loops. ``front_end`` then ran at
+tt and at ff_hot (``signoff sim``, schematic); at ff_hot it had stopped on
+its transient measurements in the first cut of the revision, and it gave
+all its figures in this run.
+
+12.2 Window of a slow pulse
+---------------------------
+
+The planted fault ``swapped_bank_bits`` gives code 1 two units, about 1.2
+us of peaking at ss_cold with the trim group. The pulse measurement looked
+for the peak within 2.5 peaking times of the charge, 1.25 us at code 1,
+so the fault's run stopped with "highest point lies at the window edge"
+instead of missing the row, and the fault was not caught (``signoff``,
+channel). The window now runs at least 2 us past the nominal peak, and a
+Tcl test (``channel-6``) reads a code-1 pulse peaking at 1.3 us as a
+peaking miss; with the old window that test fails.

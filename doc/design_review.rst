@@ -113,7 +113,7 @@ The following table lists every fault found in the plan.
      - budget wrong, 200 e- still held
      - gm_cell bias devices in strong inversion. The noise factor reached is
        about 15, not 3; the ENC row holds with it.
-     - ``noise`` at six corners: 123.6 to 156.0 e- rms
+     - ``noise`` at six corners: 102.7 to 129.2 e- rms
    * - C1
      - Code 7 to 8 under ``rst``: the unselected 8-unit integrator capacitor
        keeps a plate near 0 V, and on selection it pulls its integrator node
@@ -160,32 +160,33 @@ in the revised plan.
      - The reset returns ``in`` to ``fb``, which ``csa_return`` holds
        above ``csa_out`` by a replica-referenced shift through 511 kohm;
        the baseline is 0.346 V there.
-     - ``stack`` in crossings: -0.70 %; ``csa`` row at ss_cold_low: -0.70 %
+     - ``stack`` in crossings: -0.91 %; ``csa`` row at ss_cold_low: -0.70 %
    * - R11
      - Same at ff, 85 C, 1.62 V, low passives: the top of csa_out falls to
        1.35 V and the fifth step is 11.4 % short.
      - binding row fails at a crossing
      - Baseline as R10 (0.333 V there); the fold less its cascode's
        saturation leaves a top of 1.31 V.
-     - ``stack`` in crossings: -1.15 %; ``csa`` row at ff_hot_low: -0.37 %
+     - ``stack`` in crossings: -0.98 %; ``csa`` row at ff_hot_low: -0.37 %
    * - R12
      - INL at ss, -20 C, 1.62 V, low passives is 3.1 %: the output rests
        near 1.18 V and 9000 e- at 300 mV/fC clips under the follower.
      - binding row fails at a crossing
-     - Not fixed yet. A shaper with vref near 0.35 V there, matched mirrors
-       and a follower with a higher linear top gives 0.41 % on the
-       schematic, but moves the code-1 gain out of its window at ss_cold
-       and ff_hot (design notes, section 11).
-     - ``linearity`` in crossings, with five mismatch samples at
-       ss_cold_low: 2.49 %, 0.28 to 5.22 %; listed as pending
+     - The revised shaper: ``vref`` from the gm_cell's mirror node (0.38 V
+       there), buffered degenerated mirrors, gain-stage sinks with 0.11 V
+       of Vdsat, and a follower with a low-Vdsat source (design notes,
+       sections 11 and 11.5).
+     - ``linearity`` in crossings: 0.20 % at ss_cold_low, 0.11 to 0.44 %
+       over five mismatch samples
    * - R13
      - Peaking time at the crossings: 0.695 us at code 1 (ff, 85 C, high
        passives), 5.05 us at code 15 (ss, -20 C, low passives).
      - binding row fails at a crossing; code 15 out of reach by analysis
-     - Code 1 not fixed yet (0.696 us at ff_hot_high). Code 15: three
-       attempts recorded in the design notes, section 11; the passives
-       alone move the time constant by 1.61 to 1.64 against the window's
-       1.67.
+     - Not fixed. Code 1: 0.366 us at ss_cold_low and 0.625002 us at
+       ff_hot_high, three attempts in the design notes, section 11.4.
+       Code 15: 5.35 and 9.56 us, three attempts in section 11.6; the
+       passives alone move the time constant by 1.61 to 1.64 against the
+       window's 1.67.
      - ``peaking`` in crossings; both rows listed as pending
    * - R14
      - The noise bench stops at ss, -20 C, low passives with 'timestep too
@@ -194,7 +195,7 @@ in the revised plan.
      - The cause is the 1 GH return from fb to in, whose companion model
        makes the transient's first steps stiff. The transient, which
        releases the reset and needs no return, runs with 1 MH.
-     - ``noise`` at six corners: 123.6 to 156.0 e- rms
+     - ``noise`` at six corners: 102.7 to 129.2 e- rms
    * - R15
      - Main function at ff, 85 C, high passives: five peaking misses, and
        the code-15 test pulse sees a baseline 55 mV off.
@@ -202,7 +203,7 @@ in the revised plan.
      - The bench fires the code-15 charge 20 us after the reset and the
        test pulse 34 us after it, past the leakage's baseline shift and
        the charge's tail. The peaking misses follow R13.
-     - ``channel`` in crossings: two misses at ss_cold_low and five at
+     - ``channel`` in crossings: five misses at ss_cold_low and two at
        ff_hot_high, all peaking; listed as pending
    * - R16
      - The shift's current source feeds fb, which rises to 1.54 V at the
@@ -228,24 +229,28 @@ in the revised plan.
      - 3 pF of MIM across R. The margin fell to 53 deg at ss_cold from the
        lower resting level of csa_out, and the reset-on compensation was
        raised from 1.8 to 3 pF.
-     - ``stability`` reset on at six corners: 61.2 to 93.7 deg
+     - ``stability`` reset on at six corners: 61.8 to 92.2 deg
    * - R19
      - The output rest of 1.05 V leaves 6 mV for offset; 2 mV in an early
        gm_cell moves out by tens of millivolts.
      - budget wrong
-     - Not fixed yet: the landed output offset is about 0.2 V rms at tt.
-       The shaper revision of R12 brings it to about 30 mV.
-     - ``channel`` with five samples at ss_cold and ff_hot (one sample at
-       ss_cold misses five times) and ``linearity`` with five samples at
-       ss_cold_low; both listed as pending
+     - The revised shaper of R12: its gm_cells and gain stages have
+       larger pairs and matched mirrors, and the output's resting level
+       spreads by 33 mV rms at ss_cold over five samples (was about 0.2 V
+       rms at tt).
+     - ``channel`` with five samples at ss_cold and ff_hot: no miss in any
+       sample; ``linearity`` with five samples at ss_cold_low: 0.11 to
+       0.44 %
    * - R20
      - Gain centred at 252 mV/fC: Cf 12 % low and +6 % from the chain give
        303.5 mV/fC.
      - budget wrong
-     - With the extracted csa the gain is 242 mV/fC at tt and 202.3 to
-       285.5 mV/fC over all six corners, 1.2 % inside the window at
-       ff_hot_high. The 3 x 3 um units of Cf move by +18 and -16 % at the
-       cap corners, more than the plan's 12 %.
+     - Four gain stages of 2.04. With the extracted csa the gain is 251.8
+       mV/fC at tt and 201.7 to 289.0 mV/fC over all six corners; the
+       channel's pulses at codes 1 and 15 span 207.7 to 296.2 mV/fC, about
+       1 % inside the window at each end. The 3 x 3 um units of Cf move by
+       +18 and -16 % at the cap corners, more than the plan's 12 %; larger
+       units would widen the margin (design notes, section 11.2).
      - ``gain`` in channel and crossings
    * - R21
      - ENC at tt reported as 112.7 e-: the noise bench's charge landed on
@@ -255,6 +260,7 @@ in the revised plan.
        baseline. The pulse measurement fails when its baseline moves by
        more than 1 % of the amplitude in the microsecond before the
        charge, with Tcl tests of a pulse on a rising and a falling ramp.
-       ENC is 137.0 e- at tt, so the 130 e- stretch row is missed there.
+       With the revised shaper ENC is 114.7 e- at tt and at most 129.2 e-
+       (ff_hot_low), so the 130 e- stretch row is met at every corner.
      - ``noise`` at six corners; ``pulse-4`` to ``pulse-6`` in
        ``tests/measure.test``

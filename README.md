@@ -57,47 +57,58 @@ mismatch give their five samples as a range.
 
 | Row | Limit | tt | ss_cold | ff_hot | ss_cold_low | ff_hot_low | ff_hot_high | Status |
 |---|---|---|---|---|---|---|---|---|
-| Peaking time, code 1 (us) | 0.375 to 0.625 | 0.527 | 0.593 | 0.464 | 0.397 | 0.467 | 0.696 | missed at ff_hot_high |
-| Peaking time, code 15 (us) | 5.625 to 9.375 | 6.99 | 8.17 | 5.80 | 5.04 | 5.80 | 9.46 | missed at two crossings |
-| Gain at 1 us (mV/fC) | 200 to 300 | 242.2 | 208.9 | 276.8 | 285.5 | 270.0 | 202.3 | met |
-| Gain, five samples at tt (mV/fC) | 200 to 300 | 239.6 to 243.6 | | | | | | met |
-| ENC at 1 us, .noise estimate (e- rms) | at most 200 | 137.0 | 128.3 | 151.5 | 123.6 | 151.0 | 156.0 | met |
-| Integral nonlinearity, 0 to 9000 e- (% FS) | under 1 | 0.07 | 0.39 | 0.30 | 2.49 | 0.39 | 0.20 | missed at ss_cold_low |
-| INL, five samples at ss_cold_low (% FS) | under 1 | | | | 0.28 to 5.22 | | | missed |
-| Fifth of five stacked steps (%) | within 5 | -0.34 | -0.28 | -0.47 | -0.70 | -1.15 | -0.14 | met |
-| Test pulse against 9000 e-, typical trim (%) | 5 at tt, 10 elsewhere | -0.01 | +2.38 | -3.92 | -4.11 | -5.10 | +4.64 | met |
-| Test pulse, five samples (%) | within 10 | | +2.01 to +2.61 | -3.94 to -3.78 | | | | met |
-| Power, including iref (mW) | at most 1.2 at tt | 0.680 | | | | | | met |
-| Main function, misses | 0 | 0 | 0 | 0 | 2 | 0 | 5 | missed at two crossings |
-| Main function, five samples (misses) | 0 | 0 in each | 0, 0, 5, 0, 0 | 0 in each | | | | missed at ss_cold |
-| CSA loop margin, reset open (deg) | at least 60 | 82.6 | 82.5 | 84.3 | 85.4 | 83.3 | 82.3 | met |
-| CSA loop margin, reset on (deg) | at least 45 | 88.5 | 62.7 | 90.5 | 61.2 | 88.0 | 93.7 | met |
-| Shaper loops, worst margin (deg) | at least 60 | 65.7 | 62.7 | 71.2 | 68.1 | 73.8 | 64.7 | met |
-| Bias start-up from a supply ramp (us) | at most 20 | 9.29 | 9.78 | 9.28 | 9.49 | 9.18 | 9.31 | met |
-| Reset switch current into in (pA) | at most 1 | 0.003 | 0.002 | 0.439 | 0.002 | 0.488 | 0.519 | met |
-| Reset switch current, five samples (pA) | at most 1 | | 0.002 | 0.34 to 0.46 | | | | met |
-| csa alone, fifth of five steps (%) | within 5 | -0.07 | -0.32 | -0.06 | -0.70 | -0.37 | | met |
+| Peaking time, code 1 (us) | 0.375 to 0.625 | 0.476 | 0.560 | 0.406 | 0.366 | 0.404 | 0.625002 | missed at ss_cold_low and ff_hot_high |
+| Peaking time, code 15 (us) | 5.625 to 9.375 | 7.21 | 8.64 | 5.89 | 5.35 | 5.87 | 9.56 | missed at ss_cold_low and ff_hot_high |
+| Gain at 1 us (mV/fC) | 200 to 300 | 251.8 | 214.9 | 275.4 | 289.0 | 268.9 | 201.7 | met |
+| Gain, five samples at tt (mV/fC) | 200 to 300 | 249.7 to 252.3 | | | | | | met |
+| ENC at 1 us, .noise estimate (e- rms) | at most 200 | 114.7 | 102.7 | 128.7 | 104.6 | 129.2 | 124.7 | met |
+| Integral nonlinearity, 0 to 9000 e- (% FS) | under 1 | 0.07 | 0.22 | 0.65 | 0.20 | 0.29 | 0.63 | met |
+| INL, five samples at ss_cold_low (% FS) | under 1 | | | | 0.11 to 0.44 | | | met |
+| Fifth of five stacked steps (%) | within 5 | -0.30 | -0.23 | -0.40 | -0.91 | -0.98 | -0.07 | met |
+| Test pulse against 9000 e-, typical trim (%) | 5 at tt, 10 elsewhere | -0.03 | +2.50 | -3.98 | -5.70 | -4.93 | +4.75 | met |
+| Test pulse, five samples (%) | within 10 | | +2.40 to +2.66 | -4.01 to -3.89 | | | | met |
+| Power, including iref (mW) | at most 1.2 at tt | 0.800 | 0.703 | 0.897 | 0.704 | 0.732 | 0.897 | met |
+| Main function, misses | 0 | 0 | 0 | 0 | 5 | 0 | 2 | missed at ss_cold_low and ff_hot_high, all peaking |
+| Main function, five samples (misses) | 0 | 0 in each | 0 in each | 0 in each | | | | met |
+| CSA loop margin, reset open (deg) | at least 60 | 77.3 | 76.9 | 80.7 | 80.9 | 81.1 | 76.5 | met |
+| CSA loop margin, reset on (deg) | at least 45 | 87.4 | 64.0 | 89.7 | 61.8 | 82.3 | 92.2 | met |
+| Shaper loops, worst margin (deg) | at least 60 | 65.8 | 65.8 | 66.7 | 65.3 | 66.9 | 67.3 | met |
+| Bias start-up from a supply ramp (us) | at most 20 | 8.63 | 10.07 | 7.83 | 9.16 | 9.18 | 8.64 | met |
+| Reset switch current into in (pA) | at most 1 | 0.003 | 0.002 | 0.440 | 0.002 | 0.488 | 0.519 | met |
+| Reset switch current, five samples (pA) | at most 1 | | 0.002 | 0.38 to 0.47 | | | | met |
+| csa alone, fifth of five steps (%) | within 5 | -0.08 | -0.32 | -0.06 | -0.70 | -0.37 | | met |
 
-The last row is the drawn amplifier's own configuration, `signoff/csa.toml`,
-which also holds the layout to zero DRC errors in Magic and KLayout and to
-an LVS match; it ends `SIGNOFF PASS`. The amplifier occupies 3358 um2
-(45.3 x 74.2 um). The rows of the project's own are the reset switch's
-current, the gain and main function at every corner, and the mismatch
-samples at ss_cold, ff_hot and ss_cold_low.
+Every figure in the table is from the drawn and extracted csa with the
+other blocks on their schematics; the last row is the drawn amplifier on
+its own. The power row is judged at tt only; its figures at the other
+corners come from `signoff sim` of the power bench at each corner on the
+same revision, because the channel keeps 0.9 mW as its own budget for a
+later noise revision. The last row is the drawn amplifier's own
+configuration, `signoff/csa.toml`, which also holds the layout to zero DRC
+errors in Magic and KLayout and to an LVS match; it ends `SIGNOFF PASS`.
+The amplifier occupies 3358 um2 (45.3 x 74.2 um). The rows of the
+project's own are the reset switch's current, the gain and main function
+at every corner, and the mismatch samples at ss_cold, ff_hot and
+ss_cold_low.
 
-The stretch rows are printed by the same run and gate nothing. Peaking
-within 15 % misses at code 1 at ss_cold (0.593 us against 0.575) and at
-both crossings of code 1, and at code 15 at ff_hot and the crossings. ENC of
-130 e- is met at ss_cold and ss_cold_low and missed at the other corners
-(137.0 e- at tt).
+The gain's lowest figure (201.7 mV/fC at ff_hot_high) and the highest
+pulse of the channel bench (296 mV/fC at code 15, ss_cold_low) are each
+about 1 % inside the window: the charge gain spans about 1.47 over the six
+corners, most of it from the 3 x 3 um MIM units of Cf (design notes,
+section 11.2).
+
+The stretch rows are printed by the same run and gate nothing. ENC of
+130 e- is met at every corner (129.2 e- at ff_hot_low). Peaking within
+15 % is missed at code 1 at ff_hot, ff_hot_low and both ends of the
+crossings, and at code 15 at ss_cold, ff_hot and the crossings.
 
 The channel ends `SIGNOFF OPEN` and so do the crossings. What is not met
 is listed in `signoff/pending` with its reason: at the crossings the
-peaking time at code 1, the INL and the main function, and the peaking time
-at code 15, which the passive corners alone put out of reach (three
-attempts in `doc/design_notes.rst`); in the channel the main function with
-mismatch at ss_cold. The model's agreement, the sequencer's rows and the
-datasheet are not built yet.
+peaking time at code 1 and at code 15 and, through them, the main
+function. The peaking time at code 15 is out of reach by the passive
+corners alone, and each of the two peaking rows has three attempts in
+`doc/design_notes.rst`. The model's agreement, the sequencer's rows and
+the datasheet are not built yet.
 
 ![layout of csa](doc/csa_layout.png)
 
@@ -113,7 +124,7 @@ Two commands do all the set-up on a fresh machine of this project's kind:
 Every bench runs through `signoff sim`. Other targets: `make bench
 BENCH=peaking CORNER=ss_cold_low` runs one bench at one corner (a crossing
 through `signoff/crossings.toml`), `make blocks CORNER=tt` runs the block
-benches on the schematic (the front-end one takes about 12 minutes), `make
+benches on the schematic (the front-end one takes about 5 minutes), `make
 trim` repeats the test-pulse trim search at tt on the extracted csa and
 rewrites `benches/trim.inc`, `make layout` draws the csa into
 `build/layout/csa.gds`, and `make layout-png` renders `doc/csa_layout.png`
@@ -145,7 +156,7 @@ The channel's ports are listed in the following table. Digital inputs are
 
 | Folder | Contents |
 |---|---|
-| `cells/` | xschem leaf cells: csa, csa_return, reset_ctrl, tp_switch, gm_cell, cap_bank, gain_stage, out_follower, bias |
+| `cells/` | xschem leaf cells: csa, csa_return, reset_ctrl, tp_switch, gm_cell, cap_bank, cr_trim, gain_stage, out_follower, bias |
 | `spice/` | hand-written levels above the cells: `shaper.sp`, `channel.sp` |
 | `layout/` | `csa.tcl`, the Magic script that draws the csa, and `csa_png.py`, which renders it |
 | `benches/` | ngspice decks run by signoff, `benches.toml` (the cells and benches of both channel configurations), `trim.inc`, and `blocks/` for block benches |
