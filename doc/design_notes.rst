@@ -434,7 +434,8 @@ of about 15, and with mismatch the output's resting level spread by about
 one of five samples at ss_cold out of the gain window.
 
 The shaper's cells were revised. The gm_cell has a buffered, degenerated
-NMOS mirror (offset 0.22 mV at tt, noise factor 8.2 against 15.4), ``vref``
+NMOS mirror (offset 0.22 mV and noise factor 8.2 against 15.4 at tt,
+``shaper_section`` block bench, before the changes of 11.5), ``vref``
 is copied from the gm_cell's mirror node (0.35 V at ss_cold_low, 0.75 V at
 ff_hot_high), the gain stage has a 60/1 lvt pair and compensated feedback,
 and the follower has a low-Vdsat source. With it the output's resting
@@ -508,16 +509,18 @@ went from 1.97 to 2.04 (section 11.2).
 11.2 Gain over the six corners
 ------------------------------
 
-The charge gain spans about 1.44 over the six corners, mostly from Cf:
+The charge gain spans about 1.47 over the six corners, mostly from Cf:
 the csa's step moves by 1.40 between ss_cold and ff_hot (``signoff sim``,
-csa.toml, schematic). Each gain stage is 2.04 (R2 of 36 x 49.32 um over R1
-of 36 x 47.11 um), set from the extracted runs so that the lowest figure
+csa.toml, schematic). Each gain stage is 2.04 (R2 of 36 x 49.23 um over R1
+of 36 x 47.19 um), set from the extracted runs so that the lowest figure
 (the gain bench at ff_hot_high) and the highest (the code-15 pulse of the
-channel bench at ss_cold_low) keep about 2 % each to their limits: 204.5
-and 293.9 mV/fC, and 253.9 mV/fC at tt (``signoff sim``, gain and channel,
-with the extracted csa). Larger Cf and Ctest units, in longer series
-strings, would cut the width term of the MIM and widen that margin; they
-are not drawn yet.
+channel bench at ss_cold_low) keep about the same margin to their limits:
+201.7 and 296.2 mV/fC, with 251.8 mV/fC at tt (``signoff``, channel and
+crossings, extracted csa). That is about 1 % at each end, less than the
+2.5 % of the architecture's gain budget, because the revised shaper adds its own spread
+over the corners to that of Cf. Larger Cf and Ctest units, in longer
+series strings, would cut the width term of the MIM and widen the margin;
+they are not drawn yet.
 
 11.3 Power
 ----------
@@ -556,7 +559,9 @@ and ff_hot_high.
      - 0.3752 us
      - 0.6249 us
    * - 2
-     - pair 80/1 and the trim group (channel, extracted csa)
+     - pair 80/1 and the trim group (channel, extracted csa); with the
+       changes of 11.5 the design gives 0.366 and 0.625002 us (peaking,
+       ``signoff``, extracted csa)
      - 0.362 us
      - 0.615 us
    * - 3
@@ -568,16 +573,22 @@ and ff_hot_high.
      - 0.402 us
      - 0.669 us
 
-Gm is 2/(R + 2/gm) with 2/gm about 30 % of the total; gm follows the fixed
-tail current over the absolute temperature, so Gm falls by about 14 % from
--20 C to 85 C on top of the poly resistor's own coefficient. The passive
-corners alone move the code-1 time constant by about 1.60 (less than at
-code 15, because a tenth of the code-1 node capacitance is MOS
-parasitic). Attempt 3 shows that a smaller 2/gm share brings the ratio to
-1.664, inside the window, but not yet in a working channel; a tail current
-that rises with temperature would do the same without the extra current.
-The row stays pending with its best figure from the design, 0.362 us at
-ss_cold_low.
+Gm is 2/(R + 2/gm) with 2/gm about 30 % of the total. Between ss_cold_low
+and ff_hot_high one gm_cell's Gm moves by 1.445 (scratch AC deck of one
+gm_cell at 100 kHz, not kept). Its parts move differently: with the
+resistor shorted the pair alone moves by 1.27, and the resistor, with its
+corners of 277 to 370 ohm/sq and its +514 ppm/K, moves by more. A larger
+share of R makes the spread worse (a 160/1 pair: 1.489; 240/1: 1.539),
+which is why attempt 3 widened code 15 to 1.850; its code-1 figure came
+with the faults listed and not from a narrower Gm. A smaller share would
+narrow it (R of 600 um: 1.40), but it needs a smaller tail to keep Gm, and
+by estimate, not simulated, the CR section's gm_cell, which sees the whole
+csa step, would then lose its linear range: tail current times R would
+fall below the 0.15 V step on the CR node. The passive corners alone move the code-1 time constant by
+about 1.60 (less than at code 15, because a tenth of the code-1 node
+capacitance is MOS parasitic). The row stays pending with the design's
+figures, 0.366 us at ss_cold_low and 0.625002 us at ff_hot_high
+(``signoff``, crossings, extracted csa).
 
 11.5 Linearity with mismatch at ss_cold_low
 -------------------------------------------
