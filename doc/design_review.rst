@@ -234,10 +234,10 @@ in the revised plan.
      - The output rest of 1.05 V leaves 6 mV for offset; 2 mV in an early
        gm_cell moves out by tens of millivolts.
      - budget wrong
-     - The revised shaper of R12: its gm_cells and gain stages have
-       larger pairs and matched mirrors, and the output's resting level
-       spreads by 33 mV rms at ss_cold over five samples (was about 0.2 V
-       rms at tt).
+     - The revised shaper of R12: its gain stages have larger pairs
+       (60/1 against 40/0.5) and its gm_cells degenerated, buffered
+       mirrors, and the output's resting level spreads by 33 mV rms at
+       ss_cold over five samples (was about 0.2 V rms at tt).
      - ``channel`` with five samples at ss_cold and ff_hot: no miss in any
        sample; ``linearity`` with five samples at ss_cold_low: 0.11 to
        0.44 %
