@@ -341,8 +341,8 @@ if phcross > -999
 end
 let value = tmag[0]
 echo "gs_loop_gain_dc = $&value"
-* beta = R1/(R1 + R2) = 48.6/96.4
-let value = tmag[0] * 96.4 / 48.6
+* beta = R1/(R1 + R2) = 47.19/96.42, the segment lengths in gain_stage.sch
+let value = tmag[0] * 96.42 / 47.19
 echo "gs_open_loop_gain = $&value"
 if pm > -999
   let value = fcross / 1e6
