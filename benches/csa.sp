@@ -37,10 +37,11 @@ xreturn fb csa_out csa_out rstg pg vdd 0 csa_return
 xreset  rst rstg blank vbn vbp pg vdd 0 reset_ctrl
 xtp     vdd rst vtph vtpl tpn vdd 0 tp_switch
 
-* CR groups at code 2, parked while rst or blank is high
+* CR groups at code 2 and the trim group, parked while rst or blank is high
 xhold rst blank 0 0 vdd vdd hold sky130_fd_sc_hd__nor2_1
 xpark hold 0 0 vdd vdd park sky130_fd_sc_hd__inv_1
 xbank node csa_out 0 hold 0 0 park park park park vref 0 cap_bank
+xtrim node csa_out hold park vref 0 cr_trim
 xgm   vref node node vbn vbp vdd 0 gm_cell
 
 * wire loads between blocks; the drawn csa brings its own

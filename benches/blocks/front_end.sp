@@ -65,6 +65,7 @@ xrc     rst rstg blank vbn vbp pg vdd vss reset_ctrl
 xtp     tp rst vtph vtpl tpn vdd vss tp_switch
 
 xbank   n0 csa_out c0 c1 c2 c3 blank blank blank blank vref vss cap_bank
+xtrim   n0 csa_out vdd blank vref vss cr_trim
 xgm     vref n0 n0 vbn vbp vdd vss gm_cell
 
 * Cf replica, two units in series under a 1 V/us ramp
@@ -92,6 +93,7 @@ xret    fb b a rstg pg vdd vss csa_return
 xrc     vss rstg_own blank_own vbn vbp pg vdd vss reset_ctrl
 xtp     vdd vss vtph vtpl tpn vdd vss tp_switch
 xbank   n0 load c0 c1 c2 c3 blank blank blank blank vref vss cap_bank
+xtrim   n0 load vdd blank vref vss cr_trim
 vload   a      load 0
 xgm     vref n0 n0 vbn vbp vdd vss gm_cell
 .ends fe_loop
