@@ -1,4 +1,4 @@
-* ENC at code 2 from .noise, reset open, 0.3 pF sensor and 10 pA leakage
+* ENC from .noise at one code (2 unless set), reset open, 0.3 pF sensor, 10 pA leakage
 * =============================================================================
 * noise.sp  --  equivalent noise charge at 1 us peaking
 * =============================================================================
@@ -11,10 +11,17 @@
 .param vdd_ramp  = 0
 .param electrons = 4500
 .param ipulse    = {electrons * 1.602176634e-19 / 10n}
+.param code      = 2
 .param release   = 4u
-.param charge1   = 10u
+.param charge1   = {release + 6u + 1.1u * (code - 2)}
+.param bit0      = {code - 2 * floor(code / 2)}
+.param bit1      = {floor(code / 2) - 2 * floor(code / 4)}
+.param bit2      = {floor(code / 4) - 2 * floor(code / 8)}
+.param bit3      = {floor(code / 8)}
 .csparam events = {electrons}
 .csparam tq1 = {charge1 + 5n}
+.csparam tstop = {charge1 + max(4u, 1.5u * code)}
+.csparam code = {code}
 .csparam rst_high = {vdd}
 
 * -----------------------------------------------------------------------------
@@ -40,10 +47,10 @@ iq in 0 ac 1 pwl(0 0 {charge1} 0 {charge1+0.5n} {ipulse} {charge1+9.5n} {ipulse}
 vrst  rst_a rst_dc pwl(0 {vdd} {release} {vdd} {release+1n} 0)
 vopen rst_dc 0 0
 vtp  tp_a  0 {vdd}
-vc0  c0_a  0 0
-vc1  c1_a  0 {vdd}
-vc2  c2_a  0 0
-vc3  c3_a  0 0
+vc0  c0_a  0 {vdd * bit0}
+vc1  c1_a  0 {vdd * bit1}
+vc2  c2_a  0 {vdd * bit2}
+vc3  c3_a  0 {vdd * bit3}
 
 .control
 set wr_singlescale
@@ -55,11 +62,11 @@ set wr_vecnames
 * pulse lies, and its ring with Cf is slower than the record.
 alter lreturn = 1e6
 save v(out) v(csa)
-tran 5n 14u 0 20n
+tran 5n $&tstop 0 20n
 alter lreturn = 1e9
 save all
 wrdata wave.txt v(out)
-echo "charge $&tq1 $&events 2" > schedule.txt
+echo "charge $&tq1 $&events $&code" > schedule.txt
 
 * reset baseline, then the open-reset operating point
 op
