@@ -99,3 +99,15 @@ layout-png: layout
 
 clean:
 	rm -rf build
+
+# -----------------------------------------------------------------------------
+# Records for the datasheet, outside CI
+# -----------------------------------------------------------------------------
+
+.PHONY: noise-sweep
+
+# ENC against peaking time at tt, a .noise estimate over nine codes
+noise-sweep: netlists layout
+	signoff sim signoff/channel.toml noise --corner tt --at code=1,2,3,4,6,8,10,12,15 \
+	  -j 2 --out build/records/noise
+	tclsh scripts/records.tcl enc build/records/noise/spec/values.csv > doc/records/enc_tt.txt
