@@ -104,10 +104,14 @@ clean:
 # Records for the datasheet, outside CI
 # -----------------------------------------------------------------------------
 
-.PHONY: noise-sweep
+.PHONY: noise-sweep plots
 
 # ENC against peaking time at tt, a .noise estimate over nine codes
 noise-sweep: netlists layout
 	signoff sim signoff/channel.toml noise --corner tt --at code=1,2,3,4,6,8,10,12,15 \
 	  -j 2 --out build/records/noise
 	tclsh scripts/records.tcl enc build/records/noise/spec/values.csv > doc/records/enc_tt.txt
+
+# datasheet plots from the tables in doc/records
+plots:
+	tclsh scripts/plots.tcl
