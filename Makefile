@@ -8,7 +8,7 @@ XSCHEMRC  := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS     := csa csa_return reset_ctrl tp_switch gm_cell cap_bank cr_trim gain_stage out_follower bias
 NETLISTS  := $(CELLS:%=build/cells/%.spice)
 CONFIGS   := channel crossings csa
-CROSSINGS := ss_cold_low ff_hot_low ff_hot_high
+CROSSINGS := ss_cold_low ff_hot_low tt_cold_low ff_hot_high
 CORNER    ?= tt
 BENCH     ?= channel
 BLOCKS    := bias front_end csa_gain csa out_follower shaper_section
@@ -86,13 +86,15 @@ test: tcltest
 
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-# Magic exits 0 on a Tcl error, so the log must report a clean check
+# Magic exits 0 on a Tcl error, so the log must show that the script ran to
+# its end. The DRC count is printed here and judged by signoff/csa.toml.
 layout:
 	@mkdir -p build/layout
 	@rm -f build/layout/csa.gds
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/csa.tcl < /dev/null > build/layout/csa.log 2>&1 \
-	  && grep -q '^csa: 0 DRC errors' build/layout/csa.log && test -s build/layout/csa.gds \
-	  || { grep -E 'DRC errors|^  [0-9]+ x|rror' build/layout/csa.log; exit 1; }
+	  && grep -q '^csa: wrote ' build/layout/csa.log && test -s build/layout/csa.gds \
+	  || { grep -E 'rror' build/layout/csa.log; echo "layout: csa.tcl did not finish"; exit 1; }
+	@grep -E 'DRC errors|^  [0-9]+ x' build/layout/csa.log
 
 layout-png: layout
 	klayout -zz -r layout/csa_png.py
