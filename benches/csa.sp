@@ -3,19 +3,20 @@
 * csa.sp  --  charge amplifier alone, stacked steps and shift loop
 * =============================================================================
 .option num_threads=1
-.option rshunt=1e12
+* node shunt and gmin far below the sensor's 10 pA at in and the MIM middles
+.option rshunt=1e15 gmin=1e-15
 
 * -----------------------------------------------------------------------------
 * Schedule: release, then five charges 4 us apart
 * -----------------------------------------------------------------------------
 .param electrons = 9000
-.param ipulse    = {electrons * 1.602176634e-19 / 10n}
 .param release   = 3u
 .param first     = 8u
 .param spacing   = 4u
 .csparam release = {release}
 .csparam first   = {first}
 .csparam spacing = {spacing}
+.csparam charge  = {electrons * 1.602176634e-19}
 
 .include trim.inc
 .include stimulus.sp
@@ -62,12 +63,11 @@ cw_vbpc    vbpc    0 50f
 xdrst rst_a rst vdd 0 pin_driver
 vrst  rst_a 0 pwl(0 {vdd} {release} {vdd} {release+1n} 0)
 
-iq in 0 pwl(0 0
-+ {first+0*spacing} 0 {first+0*spacing+0.5n} {ipulse} {first+0*spacing+9.5n} {ipulse} {first+0*spacing+10n} 0
-+ {first+1*spacing} 0 {first+1*spacing+0.5n} {ipulse} {first+1*spacing+9.5n} {ipulse} {first+1*spacing+10n} 0
-+ {first+2*spacing} 0 {first+2*spacing+0.5n} {ipulse} {first+2*spacing+9.5n} {ipulse} {first+2*spacing+10n} 0
-+ {first+3*spacing} 0 {first+3*spacing+0.5n} {ipulse} {first+3*spacing+9.5n} {ipulse} {first+3*spacing+10n} 0
-+ {first+4*spacing} 0 {first+4*spacing+0.5n} {ipulse} {first+4*spacing+9.5n} {ipulse} {first+4*spacing+10n} 0)
+xq1 in 0 charge q={electrons * 1.602176634e-19} t={first+0*spacing}
+xq2 in 0 charge q={electrons * 1.602176634e-19} t={first+1*spacing}
+xq3 in 0 charge q={electrons * 1.602176634e-19} t={first+2*spacing}
+xq4 in 0 charge q={electrons * 1.602176634e-19} t={first+3*spacing}
+xq5 in 0 charge q={electrons * 1.602176634e-19} t={first+4*spacing}
 
 * -----------------------------------------------------------------------------
 * Shift loop probe
@@ -98,7 +98,10 @@ meas tran i_base find @m.xreturn.xm2.msky130_fd_pr__pfet_01v8_lvt[id] at=$&t_pre
 
 * steps: settled level 1.5 us after each charge less the level 50 ns before,
 * less the leakage ramp taken from the 1.5 us ahead of the charge
+* leakage: each ramp over the step before it, times the step's charge, so
+* that Cf and the loop's finite gain drop out
 let steps = vector(5)
+let leak  = vector(4)
 let k = 0
 while k < 5
   let tq  = first + k * spacing
@@ -119,6 +122,9 @@ while k < 5
   end
   let slope = (vb - va) / 1.5u
   let steps[k] = vc - vb - slope * 1.55u
+  if k > 0
+    let leak[k-1] = slope * charge / steps[k-1]
+  end
   let k = k + 1
 end
 
@@ -146,10 +152,12 @@ let ratio    = 100 * (steps[4] / steps[0] - 1)
 let loss     = 100 * (1 - abs(i_top) / abs(i_base))
 let i_fb_ua  = abs(i_base) / 1u
 let ramp_mv_us = ramp / 1k
+let leak_pa  = mean(leak) / 1p
 if $failed = 0
   echo "baseline_v = $&base"
   echo "pedestal_mv = $&pedestal"
   echo "ramp_mv_per_us = $&ramp_mv_us"
+  echo "leakage_pa = $&leak_pa"
   echo "step1_mv = $&step1_mv"
   echo "step5_mv = $&step5_mv"
   echo "last_to_first_pct = $&ratio"

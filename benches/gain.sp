@@ -3,14 +3,14 @@
 * gain.sp  --  charge gain at 1 us peaking
 * =============================================================================
 .option num_threads=1
-.option rshunt=1e12
+* node shunt and gmin far below the sensor's 10 pA at in and the MIM middles
+.option rshunt=1e15 gmin=1e-15
 
 * -----------------------------------------------------------------------------
 * Schedule
 * -----------------------------------------------------------------------------
 .param vdd_ramp  = 0
 .param electrons = 4500
-.param ipulse    = {electrons * 1.602176634e-19 / 10n}
 .param release   = 4u
 .param charge1   = 10u
 .csparam events = {electrons}
@@ -25,7 +25,7 @@
 xchannel in out iref c0 c1 c2 c3 rst tp vtph vtpl vdd 0 channel
 cload    out 0 2p
 
-iq in 0 pwl(0 0 {charge1} 0 {charge1+0.5n} {ipulse} {charge1+9.5n} {ipulse} {charge1+10n} 0)
+xq in 0 charge q={electrons * 1.602176634e-19} t={charge1}
 
 vrst rst_a 0 pwl(0 {vdd} {release} {vdd} {release+1n} 0)
 vtp  tp_a  0 {vdd}

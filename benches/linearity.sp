@@ -3,13 +3,14 @@
 * linearity.sp  --  peak amplitude against charge
 * =============================================================================
 .option num_threads=1
-.option rshunt=1e12
+* node shunt and gmin far below the sensor's 10 pA at in and the MIM middles
+.option rshunt=1e15 gmin=1e-15
 
 * -----------------------------------------------------------------------------
 * Schedule: six charges 8 us apart after one reset
 * -----------------------------------------------------------------------------
 .param vdd_ramp = 0
-.param unit     = {1500 * 1.602176634e-19 / 10n}
+.param unit     = {1500 * 1.602176634e-19}
 .param release  = 4u
 .param first    = 14u
 .param spacing  = 8u
@@ -25,13 +26,12 @@
 xchannel in out iref c0 c1 c2 c3 rst tp vtph vtpl vdd 0 channel
 cload    out 0 2p
 
-iq in 0 pwl(0 0
-+ {first+0*spacing} 0 {first+0*spacing+0.5n} {1*unit} {first+0*spacing+9.5n} {1*unit} {first+0*spacing+10n} 0
-+ {first+1*spacing} 0 {first+1*spacing+0.5n} {2*unit} {first+1*spacing+9.5n} {2*unit} {first+1*spacing+10n} 0
-+ {first+2*spacing} 0 {first+2*spacing+0.5n} {3*unit} {first+2*spacing+9.5n} {3*unit} {first+2*spacing+10n} 0
-+ {first+3*spacing} 0 {first+3*spacing+0.5n} {4*unit} {first+3*spacing+9.5n} {4*unit} {first+3*spacing+10n} 0
-+ {first+4*spacing} 0 {first+4*spacing+0.5n} {5*unit} {first+4*spacing+9.5n} {5*unit} {first+4*spacing+10n} 0
-+ {first+5*spacing} 0 {first+5*spacing+0.5n} {6*unit} {first+5*spacing+9.5n} {6*unit} {first+5*spacing+10n} 0)
+xq1 in 0 charge q={1*unit} t={first+0*spacing}
+xq2 in 0 charge q={2*unit} t={first+1*spacing}
+xq3 in 0 charge q={3*unit} t={first+2*spacing}
+xq4 in 0 charge q={4*unit} t={first+3*spacing}
+xq5 in 0 charge q={5*unit} t={first+4*spacing}
+xq6 in 0 charge q={6*unit} t={first+5*spacing}
 
 vrst rst_a 0 pwl(0 {vdd} {release} {vdd} {release+1n} 0)
 vtp  tp_a  0 {vdd}

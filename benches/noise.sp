@@ -3,14 +3,14 @@
 * noise.sp  --  equivalent noise charge at 1 us peaking
 * =============================================================================
 .option num_threads=1
-.option rshunt=1e12
+* node shunt and gmin far below the sensor's 10 pA at in and the MIM middles
+.option rshunt=1e15 gmin=1e-15
 
 * -----------------------------------------------------------------------------
 * Schedule: one charge for the peak per electron
 * -----------------------------------------------------------------------------
 .param vdd_ramp  = 0
 .param electrons = 4500
-.param ipulse    = {electrons * 1.602176634e-19 / 10n}
 .param code      = 2
 .param release   = 4u
 .param charge1   = {release + 6u + 1.1u * (code - 2)}
@@ -39,7 +39,8 @@ lreturn  fb in 1e9
 * leakage shot noise, 2qI of 10 pA as the thermal noise of 5.17 Gohm at 27 C
 rshot in 0 5.17e9 temp=27
 
-iq in 0 ac 1 pwl(0 0 {charge1} 0 {charge1+0.5n} {ipulse} {charge1+9.5n} {ipulse} {charge1+10n} 0)
+iac in 0 dc 0 ac 1
+xq  in 0 charge q={electrons * 1.602176634e-19} t={charge1}
 
 * The transient releases the reset like the gain bench, so it starts from
 * the reset operating point and the charge lands on a settled baseline.
@@ -79,7 +80,7 @@ echo "csa_out baseline" > op.txt
 echo "$&csa_op $baseline" >> op.txt
 
 * the spectrum is the plot before the integrated noise
-noise v(out) iq dec 20 1k 100meg
+noise v(out) iac dec 20 1k 100meg
 setplot previous
 wrdata noise.txt onoise_spectrum
 .endc

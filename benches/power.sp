@@ -3,7 +3,8 @@
 * power.sp  --  idle power of the channel
 * =============================================================================
 .option num_threads=1
-.option rshunt=1e12
+* node shunt and gmin far below the sensor's 10 pA at in and the MIM middles
+.option rshunt=1e15 gmin=1e-15
 
 .param vdd_ramp = 0
 .param release  = 2u

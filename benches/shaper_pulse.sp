@@ -3,7 +3,8 @@
 * shaper_pulse.sp  --  peaking time of the shaper alone
 * =============================================================================
 .option num_threads=1
-.option rshunt=1e12
+* node shunt and gmin far below the sensor's 10 pA at in and the MIM middles
+.option rshunt=1e15 gmin=1e-15
 .include ../spice/shaper.sp
 .include stimulus.sp
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice

@@ -3,14 +3,14 @@
 * stack.sp  --  five stacked steps before reset
 * =============================================================================
 .option num_threads=1
-.option rshunt=1e12
+* node shunt and gmin far below the sensor's 10 pA at in and the MIM middles
+.option rshunt=1e15 gmin=1e-15
 
 * -----------------------------------------------------------------------------
 * Schedule
 * -----------------------------------------------------------------------------
 .param vdd_ramp  = 0
 .param electrons = 9000
-.param ipulse    = {electrons * 1.602176634e-19 / 10n}
 .param release   = 4u
 .param first     = 10u
 .param spacing   = 8u
@@ -27,12 +27,11 @@
 xchannel in out iref c0 c1 c2 c3 rst tp vtph vtpl vdd 0 channel
 cload    out 0 2p
 
-iq in 0 pwl(0 0
-+ {first+0*spacing} 0 {first+0*spacing+0.5n} {ipulse} {first+0*spacing+9.5n} {ipulse} {first+0*spacing+10n} 0
-+ {first+1*spacing} 0 {first+1*spacing+0.5n} {ipulse} {first+1*spacing+9.5n} {ipulse} {first+1*spacing+10n} 0
-+ {first+2*spacing} 0 {first+2*spacing+0.5n} {ipulse} {first+2*spacing+9.5n} {ipulse} {first+2*spacing+10n} 0
-+ {first+3*spacing} 0 {first+3*spacing+0.5n} {ipulse} {first+3*spacing+9.5n} {ipulse} {first+3*spacing+10n} 0
-+ {first+4*spacing} 0 {first+4*spacing+0.5n} {ipulse} {first+4*spacing+9.5n} {ipulse} {first+4*spacing+10n} 0)
+xq1 in 0 charge q={electrons * 1.602176634e-19} t={first+0*spacing}
+xq2 in 0 charge q={electrons * 1.602176634e-19} t={first+1*spacing}
+xq3 in 0 charge q={electrons * 1.602176634e-19} t={first+2*spacing}
+xq4 in 0 charge q={electrons * 1.602176634e-19} t={first+3*spacing}
+xq5 in 0 charge q={electrons * 1.602176634e-19} t={first+4*spacing}
 
 vrst rst_a 0 pwl(0 {vdd} {release} {vdd} {release+1n} 0)
 vtp  tp_a  0 {vdd}

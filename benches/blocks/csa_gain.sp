@@ -8,7 +8,8 @@ csa_gain: open-loop gain of the csa against its output level
 * sweep reads the gain and the output level where it falls to 1500.
 
 .option num_threads=1
-.option rshunt=1e12
+* node shunt and gmin far below the sensor's 10 pA at in and the MIM middles
+.option rshunt=1e15 gmin=1e-15
 
 vdd     vdd    0    {vdd}
 vss     vss    0    0

@@ -4,10 +4,10 @@ front_end: csa, reset_ctrl and tp_switch on the real bias cell and CR section
 * =============================================================================
 
 .option num_threads=1
-.option rshunt=1e12
-* gmin is lowered so it does not mask the sub-pA reset leakage
-.option gmin=1e-15
+* node shunt and gmin far below the sensor's 10 pA at in and the MIM middles
+.option rshunt=1e15 gmin=1e-15
 
+.include ../stimulus.sp
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 * -----------------------------------------------------------------------------
@@ -51,10 +51,9 @@ xor3    vss blank vss vss vdd vdd c3 sky130_fd_sc_hd__or2_1
 csens   in     vss  0.3p
 ileak   in     vss  10p
 
-* 9000 e- is 1.442 fC, 144.2 nA for 10 ns; four more at t_q4
-.param iq1=144.2n iq4=576.8n
-iq      in     vss  pwl(0 0 {t_q1} 0 {t_q1+0.1n} {iq1} {t_q1+10n} {iq1} {t_q1+10.1n} 0
-+                        {t_q4} 0 {t_q4+0.1n} {iq4} {t_q4+10n} {iq4} {t_q4+10.1n} 0)
+* 9000 e- at t_q1, four times that at t_q4
+xq1     in     vss  charge q={9000 * 1.602176634e-19} t={t_q1}
+xq4     in     vss  charge q={36000 * 1.602176634e-19} t={t_q4}
 
 * -----------------------------------------------------------------------------
 * front end and CR section

@@ -3,7 +3,8 @@ shaper_section block bench: gm_cell, cap_bank and gain_stage
 * shaper_section.sp  --  shaper leaf cells and one integrator section
 * =============================================================================
 .option num_threads=1
-.option rshunt=1e12
+* node shunt and gmin far below the sensor's 10 pA at in and the MIM middles
+.option rshunt=1e15 gmin=1e-15
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 * -----------------------------------------------------------------------------
