@@ -146,12 +146,14 @@ proc measure::pulse {t v tq tend {before 1e-6} {drift_limit 0.01}} {
     lassign [peak $t $v $tq $tend] tpeak vpeak
     set amplitude [expr {$vpeak - $base}]
 
-    # A pulse read on a moving baseline is read wrong, so it fails. For a
-    # straight ramp the means of the two halves differ by half its change.
-    set drift [expr {2.0 * ([baseline $t $v $middle $tq] - [baseline $t $v $start $middle])}]
+    # A pulse read on a moving baseline is read wrong, so it fails. The slope
+    # comes from the means of the window's halves and is carried from the
+    # window's middle, where the mean lies on a ramp, to the peak.
+    set slope [expr {([baseline $t $v $middle $tq] - [baseline $t $v $start $middle]) / (0.5 * $before)}]
+    set drift [expr {$slope * ($tpeak - $middle)}]
     if {abs($drift) > $drift_limit * abs($amplitude)} {
-        error [format "measure: baseline moves by %.2f mV over the %.2f us before the pulse,\
-            more than %.3g %% of its %.2f mV amplitude" [expr {1e3 * $drift}] \
+        error [format "measure: baseline drifts by %.2f mV at the peak, from the %.2f us before the\
+            charge, more than %.3g %% of its %.2f mV amplitude" [expr {1e3 * $drift}] \
             [expr {1e6 * $before}] [expr {100.0 * $drift_limit}] [expr {1e3 * $amplitude}]]
     }
     return [list $amplitude [expr {$tpeak - $tq}] $base]

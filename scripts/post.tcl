@@ -62,12 +62,15 @@ proc post::wave {dir {name out}} {
 
 # amplitude, peaking time and baseline of one scheduled event; the window
 # runs 2.5 peaking times, and at least 2 us past the nominal peak, so that a
-# code-1 pulse four times slow still peaks inside it and reads as a miss
+# code-1 pulse four times slow still peaks inside it and reads as a miss. The
+# baseline is read over one nominal peaking time before the charge, 1 us at
+# least, so that a slow drift shows before a long code's peak.
 proc post::event_pulse {t v event} {
     lassign $event kind time electrons code
     set nominal [expr {$code * 0.5e-6}]
     set span [expr {max(2.5 * $nominal, $nominal + 2.0e-6)}]
-    return [measure::pulse $t $v $time [expr {$time + $span}]]
+    set before [expr {max($nominal, 1.0e-6)}]
+    return [measure::pulse $t $v $time [expr {$time + $span}] $before]
 }
 
 proc post::figure {name value} {

@@ -85,15 +85,17 @@ proc on_ramp {t v slope} {
     return $out
 }
 
-test pulse-4 {a baseline rising by 2 % of the amplitude in its window fails} -body {
+# a ramp of 2 % of the amplitude each microsecond, carried 1.5 us from the
+# window's middle to the peak
+test pulse-4 {a rising baseline fails with its drift at the peak} -body {
     lassign [crrc4 0.18 250e-9 2e-6 6e-6 2e-9 0.95] t v
     measure::pulse $t [on_ramp $t $v [expr {0.02 * 0.18 / 1e-6}]] 2e-6 4.5e-6
-} -returnCodes error -match glob -result {*baseline moves by 3.6? mV*}
+} -returnCodes error -match glob -result {*baseline drifts by 5.4? mV*}
 
-test pulse-5 {a baseline falling by 2 % of the amplitude in its window fails} -body {
+test pulse-5 {a falling baseline fails with its drift at the peak} -body {
     lassign [crrc4 0.18 250e-9 2e-6 6e-6 2e-9 0.95] t v
     measure::pulse $t [on_ramp $t $v [expr {-0.02 * 0.18 / 1e-6}]] 2e-6 4.5e-6
-} -returnCodes error -match glob -result {*baseline moves by -3.6? mV*}
+} -returnCodes error -match glob -result {*baseline drifts by -5.[34]? mV*}
 
 test pulse-6 {a drift of 0.5 % in either direction is read} -body {
     set found {}
@@ -105,6 +107,31 @@ test pulse-6 {a drift of 0.5 % in either direction is read} -body {
     }
     set found
 } -result {1 1}
+
+# The drift check of the first reader: twice the difference of the means of
+# the halves of the microsecond before the charge, against 1 % of the pulse.
+proc short_drift {t v tq} {
+    set start [expr {$tq - 1e-6}]
+    set middle [expr {$tq - 0.5e-6}]
+    expr {2.0 * ([measure::baseline $t $v $middle $tq] - [measure::baseline $t $v $start $middle])}
+}
+
+# code 15: 360 mV peaking 7.5 us after the charge at 10 us, read by the
+# channel benches' event reader
+test pulse-7 {a code-15 pulse on a 1 mV/us ramp passes the short check and fails} -body {
+    lassign [crrc4 0.36 1.875e-6 10e-6 30e-6 10e-9] t v
+    set v [on_ramp $t $v 1e3]
+    set short [expr {abs([short_drift $t $v 10e-6]) < 0.01 * 0.36}]
+    set status [catch {post::event_pulse $t $v {charge 10e-6 9000 15}} message]
+    list $short $status [string match {*baseline drifts by 11.* mV*} $message]
+} -result {1 1 1}
+
+test pulse-8 {a code-15 pulse on a flat baseline passes both checks} -body {
+    lassign [crrc4 0.36 1.875e-6 10e-6 30e-6 10e-9 0.4] t v
+    set short [expr {abs([short_drift $t $v 10e-6]) < 0.01 * 0.36}]
+    lassign [post::event_pulse $t $v {charge 10e-6 9000 15}] amplitude peaking base
+    list $short [near $amplitude 0.36 1e-4] [near $peaking 7.5e-6 20e-9] [near $base 0.4 1e-9]
+} -result {1 1 1 1}
 
 test peak-2 {an empty window fails} -body {
     measure::peak {0 1 2} {0 1 0} 5 6
