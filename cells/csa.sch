@@ -329,7 +329,7 @@ T {Ctest unit} 500 485 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1640 180 0 0 {name=M15
 L=0.15
 W=1
-nf=1
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -340,8 +340,8 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1660 150 0 0 {name=l69 sig_type=std_logic lab=fb}
+C {devices/lab_pin.sym} 1660 150 0 0 {name=l69 sig_type=std_logic lab=in}
 C {devices/lab_pin.sym} 1620 180 0 1 {name=l70 sig_type=std_logic lab=rstg}
-C {devices/lab_pin.sym} 1660 210 0 0 {name=l71 sig_type=std_logic lab=in}
+C {devices/lab_pin.sym} 1660 210 0 0 {name=l71 sig_type=std_logic lab=fb}
 C {devices/lab_pin.sym} 1660 180 0 0 {name=l72 sig_type=std_logic lab=vss}
-T {reset, minimum length for half the overlap charge of the first cut at the same W/L} 1580 225 0 0 0.2 0.2 {}
+T {reset, two 0.5 um fingers: Ron of a 1 um device keeps the reset-on loop's Ron x Cin lag above its crossing, and in on the one shared drain has the junction (and leakage) of a 0.5 um device} 1580 225 0 0 0.2 0.2 {}

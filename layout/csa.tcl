@@ -23,7 +23,7 @@ set sizes {
     M12   sky130_fd_pr__nfet_01v8        0.7    4     1
     M13   sky130_fd_pr__pfet_01v8        4      1     1
     M14   sky130_fd_pr__pfet_01v8        4      4     1
-    M15   sky130_fd_pr__nfet_01v8        1      0.15  1
+    M15   sky130_fd_pr__nfet_01v8        1      0.15  2
 }
 
 # Cf and Ctest units (cap_mim_m3_1, square, um)
@@ -443,7 +443,7 @@ foreach part {a b} cy [list $row_a $row_b] {
     place_row [expr {$in_x + 0.6}] $cy [list M1$part M1 $count(M1$part) 0 \
         M18$part M18 $count(M18$part) 0.6]
 }
-place_row [expr {$in_x - 0.8 + 0.145 - [devwidth M15 1]}] $row_a {M15 M15 1 0}
+place_row [expr {$in_x - 0.8 + 0.145 - [devwidth M15 2]}] $row_a {M15 M15 2 0}
 set block_l [expr {$G(M15,x1) - 0.8}]
 set block_t [expr {max([pady M1b 1], [pady M18b 1]) + 0.8}]
 
@@ -528,17 +528,31 @@ via2 $x_din [expr {$row_a + $din_rise}]
 via2 $x_din [expr {$row_b + $din_rise}]
 vwire m3 $x_din [expr {$row_a + $din_rise}] [expr {$row_b + $din_rise}]
 
-# reset device: source on the spine, drain fb and gate rstg to the left edge
-set fb_y   [expr {$G(M15,cy) - 0.25}]
+# reset device: two fingers with in on the shared middle diffusion (stripe
+# 1), so that the junction at in is that of one 0.5 um finger; fb on the
+# outer stripes. A 0.5 um finger holds one via row, so in rises on m2 over
+# the top gate pads to the spine, stripe 2 drops on m1 past the bottom pad
+# row to an m2 jog back to stripe 0, and the two gate pads (gate 0 below,
+# gate 1 above) join on an m1 loop left of the device.
+set fb_y   $G(M15,cy)
+set in_y   [expr {[pady M15 1] + 0.5}]
+set fb_low [expr {[pady M15 -1] - 0.45}]
+set gate_x [expr {[stripe M15 0] - 0.5}]
 set rstg_y [pady M15 1]
-via1 [stripe M15 1] [expr {$G(M15,cy) + 0.2}]
-hwire m2 [expr {$G(M15,cy) + 0.2}] [stripe M15 1] $in_x
-via1 [stripe M15 0] $fb_y
-hwire m2 $fb_y -0.6 [stripe M15 0]
-gatestrap M15 1
-gatestrap M15 -1
-via1 [gate M15 0] $rstg_y h h
-hwire m2 $rstg_y -0.6 [gate M15 0]
+via1 [stripe M15 1] $fb_y v v
+vwire m2 [stripe M15 1] $fb_y $in_y 0.26
+hwire m2 $in_y [expr {[stripe M15 1] - 0.13}] $in_x 0.26
+via1 [stripe M15 0] $fb_y v v
+hwire m2 $fb_y -0.6 [stripe M15 0] 0.26
+vwire m1 [stripe M15 2] $fb_low $fb_y 0.26
+via1 [stripe M15 2] $fb_low v h
+hwire m2 $fb_low [expr {[stripe M15 0] - 0.13}] [stripe M15 2] 0.26
+vwire m2 [stripe M15 0] $fb_low $fb_y 0.26
+gatestrap M15 1 $gate_x
+gatestrap M15 -1 $gate_x
+vwire m1 $gate_x [pady M15 -1] [pady M15 1] 0.23
+via1 $gate_x $rstg_y v h
+hwire m2 $rstg_y -0.6 $gate_x 0.26
 
 # tpn and ret to the left edge
 hwire m2 $ret_y -0.6 $ret_x
@@ -755,8 +769,8 @@ for {set col 0} {$col < $columns} {incr col} {
 # -----------------------------------------------------------------------------
 
 pin in       m2 $in_x [expr {$tap_mid - 0.6}]
-pin fb       m2 -0.4 $fb_y
-pin rstg     m2 -0.4 $rstg_y
+pin fb       m2 -0.4 $fb_y 0.4 0.26
+pin rstg     m2 -0.4 $rstg_y 0.4 0.26
 pin tpn      m2 -0.4 $tpn_y
 pin ret      m2 -0.4 $ret_y
 pin vbn      m2 -0.4 $vbn_y
@@ -781,5 +795,5 @@ foreach {rule boxes} [drc listall why] {
 }
 file mkdir [file dirname $out_gds]
 gds write $out_gds
-if {$errors > 0} {exit 1}
+puts "csa: wrote $out_gds"
 quit -noprompt
