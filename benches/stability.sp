@@ -1,9 +1,10 @@
-* loop gains by Middlebrook's double injection at the CSA and shaper loops
+* loop gains by Middlebrook's double injection at the CSA, shaper and local loops
 * =============================================================================
 * stability.sp  --  loop gain of every feedback loop
 * =============================================================================
 .option num_threads=1
-.option rshunt=1e12
+* node shunt and gmin far below the sensor's 10 pA at in and the MIM middles
+.option rshunt=1e15 gmin=1e-15
 .param vdd_ramp = 0
 .csparam high = {vdd}
 
@@ -98,18 +99,76 @@ cl4   out4 0 2p
 vp_shaper_gain4 b_shaper_gain4 a_shaper_gain4 dc 0 ac 1
 ip_shaper_gain4 0 a_shaper_gain4 dc 0 ac 0
 
+* -----------------------------------------------------------------------------
+* Local loops, each across its 1 x 1 um sense link
+* -----------------------------------------------------------------------------
+* vp_LOOP sits across the link, from the driven side to the return side, and
+* the control section opens the link's body so that vp_LOOP carries the whole
+* loop. No link carries DC current, so the operating point is the channel's.
+
+* vref amplifier, vref to vfb across R6 in bias, code 1, reset open
+xsvref   in_vref 0 sensor
+xrvref   iref_vref 0 reference
+xchvref  in_vref out_vref iref_vref hi lo lo lo lo hi vtph vtpl fb_vref csa_vref csa_vref vdd 0 channel_loop
+clvref   out_vref 0 2p
+lvref    fb_vref in_vref 1e9
+vp_local_vref xchvref.xbias.vfb xchvref.vref dc 0 ac 1
+ip_local_vref 0 xchvref.vref dc 0 ac 0
+
+* off-level shift, sha to shg across R2 in reset_ctrl, reset on
+xsshift  in_shift 0 sensor
+xrshift  iref_shift 0 reference
+xchshift in_shift out_shift iref_shift hi lo lo lo hi hi vtph vtpl fb_shift csa_shift csa_shift vdd 0 channel_loop
+clshift  out_shift 0 2p
+vp_local_shift xchshift.xreset.shg xchshift.xreset.sha dc 0 ac 1
+ip_local_shift 0 xchshift.xreset.sha dc 0 ac 0
+
+* gm_cell mirror loops, xa to the follower gate xf across Rlink, in whole
+* shaper sections on the bias block above
+xmcr1    csa_dc ncr1 hi lo lo lo lo lo lo lo hi lo vref vbn vbp vdd 0 cr_section
+vp_local_mirror_cr1 xmcr1.xgm.xf xmcr1.xgm.xa dc 0 ac 1
+ip_local_mirror_cr1 0 xmcr1.xgm.xa dc 0 ac 0
+
+xmcr15   csa_dc ncr15 hi hi hi hi lo lo lo lo hi lo vref vbn vbp vdd 0 cr_section
+vp_local_mirror_cr15 xmcr15.xgm.xf xmcr15.xgm.xa dc 0 ac 1
+ip_local_mirror_cr15 0 xmcr15.xgm.xa dc 0 ac 0
+
+xmint1   vref nint1 sint1 hi lo lo lo vref vbn vbp vdd 0 rc_section
+vp_local_mirror_int1 xmint1.xgm.xf xmint1.xgm.xa dc 0 ac 1
+ip_local_mirror_int1 0 xmint1.xgm.xa dc 0 ac 0
+
+xmint15  vref nint15 sint15 hi hi hi hi vref vbn vbp vdd 0 rc_section
+vp_local_mirror_int15 xmint15.xgm.xf xmint15.xgm.xa dc 0 ac 1
+ip_local_mirror_int15 0 xmint15.xgm.xa dc 0 ac 0
+
 .control
 set wr_singlescale
 set wr_vecnames
 set loops = ( csa_open1 csa_open15 csa_reset shaper_cr1 shaper_cr15 shaper_int1 shaper_int15 shaper_gain shaper_gain4 )
+set locals = ( local_vref local_shift local_mirror_cr1 local_mirror_cr15 local_mirror_int1 local_mirror_int15 )
+
+* sense links open
+alter r.xchvref.xbias.xr6.rbody resistance = 1e12
+alter r.xchshift.xreset.xr2.rbody resistance = 1e12
+alter r.xmcr1.xgm.xrlink.rbody resistance = 1e12
+alter r.xmcr15.xgm.xrlink.rbody resistance = 1e12
+alter r.xmint1.xgm.xrlink.rbody resistance = 1e12
+alter r.xmint15.xgm.xrlink.rbody resistance = 1e12
 
 * voltage injection
 ac dec 20 10k 10g
 foreach loop $loops
   let tv_$loop = -v(a_$loop) / v(b_$loop)
 end
+let tv_local_vref         = -v(xchvref.vref) / v(xchvref.xbias.vfb)
+let tv_local_shift        = -v(xchshift.xreset.sha) / v(xchshift.xreset.shg)
+let tv_local_mirror_cr1   = -v(xmcr1.xgm.xa) / v(xmcr1.xgm.xf)
+let tv_local_mirror_cr15  = -v(xmcr15.xgm.xa) / v(xmcr15.xgm.xf)
+let tv_local_mirror_int1  = -v(xmint1.xgm.xa) / v(xmint1.xgm.xf)
+let tv_local_mirror_int15 = -v(xmint15.xgm.xa) / v(xmint15.xgm.xf)
 
 * current injection
+set loops = ( $loops $locals )
 foreach loop $loops
   alter vp_$loop acmag = 0
   alter ip_$loop acmag = 1

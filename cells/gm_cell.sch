@@ -254,7 +254,7 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 20 730 0 0 {name=l55 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 20 670 0 0 {name=l56 sig_type=std_logic lab=ng}
-C {devices/lab_pin.sym} -20 700 0 0 {name=l57 sig_type=std_logic lab=xa}
+C {devices/lab_pin.sym} -20 700 0 0 {name=l57 sig_type=std_logic lab=xf}
 C {devices/lab_pin.sym} 20 700 0 0 {name=l58 sig_type=std_logic lab=ng}
 T {drives the mirror gates; xa sits at the replica level of vref, so Mnd and Ms see one drain voltage; 80/0.5 keeps its Vsg low, which leaves Ms 0.21 V of Vds at ss_cold_low} 50 740 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 700 0 0 {name=Mfb
@@ -287,3 +287,18 @@ C {devices/lab_pin.sym} 800 670 0 0 {name=l63 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 800 730 0 0 {name=l64 sig_type=std_logic lab=sf}
 C {devices/lab_pin.sym} 780 700 0 0 {name=l65 sig_type=std_logic lab=vss}
 T {a third of Rt1 at three times its current} 850 740 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po.sym} 1200 700 0 0 {name=Rlink
+W=1
+L=1
+model=res_high_po
+spiceprefix=X
+mult=1
+}
+C {devices/lab_pin.sym} 1200 670 0 0 {name=l66 sig_type=std_logic lab=xa}
+C {devices/lab_pin.sym} 1200 730 0 0 {name=l67 sig_type=std_logic lab=xf}
+C {devices/lab_pin.sym} 1180 700 0 0 {name=l68 sig_type=std_logic lab=vss}
+T {705 ohm sense link, carries no current; the stability bench opens it to break the mirror loop} 1250 740 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 700 0 0 {name=Cc model=cap_mim_m3_1 W=7.5 L=7.5 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1600 670 0 0 {name=l69 sig_type=std_logic lab=xa}
+C {devices/lab_pin.sym} 1600 730 0 0 {name=l70 sig_type=std_logic lab=vss}
+T {0.12 pF makes xa the mirror loop's dominant pole: 72 deg at 18 MHz at tt, against 11 deg at 38 MHz without; costs about 5 deg of Gm phase at 1.6 MHz} 1650 740 0 0 0.15 0.15 {}

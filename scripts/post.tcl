@@ -268,7 +268,7 @@ proc post::stability {dir} {
         dict set margins $loop $margin
     }
     foreach {figure pattern} {csa_pm_deg csa_open* csa_reset_pm_deg csa_reset*
-                              shaper_pm_deg shaper*} {
+                              shaper_pm_deg shaper* local_pm_deg local*} {
         set values [dict values [dict filter $margins key $pattern]]
         if {![llength $values]} {
             error "post: no loop record matches $pattern"

@@ -100,7 +100,7 @@ test channel-5 {a missing record fails} -body {
 # -----------------------------------------------------------------------------
 
 proc loops {dir gain integrator} {
-    foreach name {csa_open1 csa_open15 csa_reset} { write_loop [file join $dir loop_$name] 1e6 1e15 }
+    foreach name {csa_open1 csa_open15 csa_reset local_vref} { write_loop [file join $dir loop_$name] 1e6 1e15 }
     write_loop [file join $dir loop_shaper_gain] {*}$gain
     write_loop [file join $dir loop_shaper_int1] {*}$integrator
 }
@@ -109,13 +109,13 @@ test stability-1 {51.8 deg loop read as the worst, listed last} -body {
     set dir [makeDirectory loops_a]
     loops $dir {1e6 1e15} {1e6 1e6}
     post::stability $dir
-} -match regexp -output {csa_pm_deg = (89\.9\d*|90)\n.*shaper_pm_deg = 51\.[6-9]\d*\n$}
+} -match regexp -output {csa_pm_deg = (89\.9\d*|90)\n.*shaper_pm_deg = 51\.[6-9]\d*\nlocal_pm_deg = (89\.9\d*|90)\n$}
 
 test stability-2 {51.8 deg loop read as the worst, listed first} -body {
     set dir [makeDirectory loops_b]
     loops $dir {1e6 1e6} {1e6 1e15}
     post::stability $dir
-} -match regexp -output {csa_pm_deg = (89\.9\d*|90)\n.*shaper_pm_deg = 51\.[6-9]\d*\n$}
+} -match regexp -output {csa_pm_deg = (89\.9\d*|90)\n.*shaper_pm_deg = 51\.[6-9]\d*\nlocal_pm_deg = (89\.9\d*|90)\n$}
 
 test stability-3 {no reset loop record fails} -body {
     set dir [makeDirectory loops_c]
@@ -123,6 +123,27 @@ test stability-3 {no reset loop record fails} -body {
     write_loop [file join $dir loop_shaper_gain] 1e6 1e15
     post::stability $dir
 } -returnCodes error -output * -match glob -result {*csa_reset*}
+
+test stability-4 {51.8 deg local loop read as the worst, listed last} -body {
+    set dir [makeDirectory loops_d]
+    loops $dir {1e6 1e15} {1e6 1e15}
+    write_loop [file join $dir loop_local_mirror_cr1] 1e6 1e15
+    write_loop [file join $dir loop_local_vref] 1e6 1e6
+    post::stability $dir
+} -match regexp -output {shaper_pm_deg = (89\.9\d*|90)\nlocal_pm_deg = 51\.[6-9]\d*\n$}
+
+test stability-5 {51.8 deg local loop read as the worst, listed first} -body {
+    set dir [makeDirectory loops_e]
+    loops $dir {1e6 1e15} {1e6 1e15}
+    write_loop [file join $dir loop_local_mirror_cr1] 1e6 1e6
+    post::stability $dir
+} -match regexp -output {shaper_pm_deg = (89\.9\d*|90)\nlocal_pm_deg = 51\.[6-9]\d*\n$}
+
+test stability-6 {no local loop record fails} -body {
+    set dir [makeDirectory loops_f]
+    foreach name {csa_open1 csa_reset shaper_gain} { write_loop [file join $dir loop_$name] 1e6 1e15 }
+    post::stability $dir
+} -returnCodes error -output * -match glob -result {*local*}
 
 # -----------------------------------------------------------------------------
 # Start-up and power
