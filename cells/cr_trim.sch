@@ -30,10 +30,10 @@ C {devices/lab_pin.sym} -20 0 0 0 {name=lMswg sig_type=std_logic lab=s}
 C {devices/lab_pin.sym} 20 30 0 0 {name=lMsws sig_type=std_logic lab=top}
 C {devices/lab_pin.sym} 20 0 0 0 {name=lMswb sig_type=std_logic lab=vss}
 T {minimum switch: Ron x C under 0.2%% of the code-1 time constant} 50 40 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 400 0 0 0 {name=Ct model=cap_mim_m3_1 W=6 L=6 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 400 0 0 0 {name=Ct model=cap_mim_m3_1 W=3 L=3 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 400 -30 0 0 {name=lct sig_type=std_logic lab=top}
 C {devices/lab_pin.sym} 400 30 0 0 {name=lcb sig_type=std_logic lab=bot}
-T {about 77 fF: the CR node parasitic Cp divides the bank, so the CR also gets Cpi + Cp/4 (integrator node parasitic Cpi); code 1, 2 and 15 then give the same pulse height within 1 %%} 450 40 0 0 0.15 0.15 {}
+T {about 20 fF: the CR node parasitic Cp divides the bank and lowers code 1, the gm_cell mirror loop's lag (its Cc) peaks the integrators and raises it; with this group code 1 and code 15 give the same pulse height within 1 %% at tt} 450 40 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 300 0 0 {name=Mpark
 L=0.15
 W=0.42
