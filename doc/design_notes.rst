@@ -253,8 +253,14 @@ chosen as the target because the output's headroom scales with vdd and a
 resistor ratio has no corner.
 
 The following table gives the headroom budget at the two crossings at
-1.62 V with low passives, from the csa bench (``signoff sim``, schematic)
-and an operating-point deck.
+1.62 V with low passives. The figures are the csa bench's own (``signoff
+sim``, csa.toml, extracted, with the exact charge, the sensor's 10 pA and
+the two-finger reset device of section 14), except the output top, which
+comes from the front-end block bench on the schematic of an earlier
+revision. The first version of this table gave a pedestal of 31.0 and
+28.6 mV from an operating-point deck; the bench read 45.5 mV at
+ss_cold_low and 40.05 mV at ff_hot on the extracted amplifier of that
+revision.
 
 .. list-table::
    :header-rows: 1
@@ -265,34 +271,38 @@ and an operating-point deck.
      - ff_hot_low
    * - Reset baseline of csa_out
      - at most 0.38 V, at least 0.25 V
-     - 0.346 V
-     - 0.333 V
-   * - Five steps and 16 us of leakage ramp
+     - 0.349 V
+     - 0.330 V
+   * - Five steps and 16 us of leakage ramp, baseline to the fifth step
      - 0.87 V
-     - 0.842 V
-     - 0.837 V
+     - 0.880 V (top 1.229 V)
+     - 0.868 V (top 1.199 V)
    * - Reset pedestal
      - at most 40 mV
-     - 31.0 mV
-     - 28.6 mV
+     - 47.9 mV, missed
+     - 39.4 mV
    * - Output top, fold less Vdsat of the cascode
      - at least 1.34 V, 1.23 V
      - 1.380 V
      - 1.312 V
    * - fb at the fifth step
      - at most 1.56 V
-     - 1.494 V
-     - 1.335 V
+     - 1.495 V
+     - 1.328 V
    * - Loss of the fb current at the fifth step
      - about 3 %
-     - 7.5 %
+     - 7.6 %
      - 2.2 %
 
 The open-loop gain of the CSA falls to 1500 at 1.329 V at ss_cold_low and
 at 1.248 V at ff_hot_low (front-end block bench), so by that reading the
 top is 11 mV under the budget at ss_cold_low. The fifth step still lands
-within 1 % at every corner. The fb source loses 7.5 % of its current at
-ss_cold_low, more than the plan's 3 %, and the row holds with it.
+within 1 % at every corner. The fb source loses 7.6 % of its current at
+ss_cold_low, more than the plan's 3 %, and the row holds with it. The
+reset pedestal misses its 40 mV at ss_cold_low by 7.9 mV (37.7 mV at tt,
+34.7 at ss_cold, 39.7 at ff_hot, 39.3 at ff_hot_low, ``signoff``, csa); it stays
+over budget in this revision, and the 0.42 um device that brought it to
+30.0 mV cost the reset-on loop its margin (section 14).
 
 The following failures were met on the way.
 
@@ -586,9 +596,13 @@ by estimate, not simulated, the CR section's gm_cell, which sees the whole
 csa step, would then lose its linear range: tail current times R would
 fall below the 0.15 V step on the CR node. The passive corners alone move the code-1 time constant by
 about 1.60 (less than at code 15, because a tenth of the code-1 node
-capacitance is MOS parasitic). The row stays pending with the design's
-figures, 0.366 us at ss_cold_low and 0.625002 us at ff_hot_high
-(``signoff``, crossings, extracted csa).
+capacitance is MOS parasitic). The row stayed pending with 0.366 us at
+ss_cold_low and 0.625002 us at ff_hot_high (``signoff``, crossings,
+extracted csa). The mirror compensation of section 16, made for the mirror
+loop's margin and not for this row, slowed code 1 by about 3 %, and the
+fourth crossing, tt_cold_low, came in as the fastest corner: the row
+stays pending with 0.3746 us at tt_cold_low and 0.6429 us at ff_hot_high
+(0.3766 us at ss_cold_low) (``signoff sim``, peaking, extracted csa).
 
 11.5 Linearity with mismatch at ss_cold_low
 -------------------------------------------
@@ -682,3 +696,220 @@ instead of missing the row, and the fault was not caught (``signoff``,
 channel). The window now runs at least 2 us past the nominal peak, and a
 Tcl test (``channel-6``) reads a code-1 pulse peaking at 1.3 us as a
 peaking miss; with the old window that test fails.
+
+13 Exact charge
+===============
+
+Every bench injected its charge as ``pwl(t 0, t+0.5n I, t+9.5n I, t+10n
+0)`` with ``I = Q/10n``. The trapezoid carries 9.5 ns of ``I``, so each
+charge was 0.95 of its nominal value while the measurements divided by the
+nominal: every gain read 5 % low, and the test-pulse trim, set against that
+charge, made the tester's pulse 5 % light.
+
+Fix: one source, ``charge`` in ``benches/stimulus.sp``, whose current is
+Q/9.5 ns over the same 10 ns trapezoid, so that its area is Q; every bench
+uses it, the noise bench's gain pulse and the trim search included.
+``tests/charge.test`` runs it into an ideal 1 pF capacitor in a plain
+ngspice deck (no kit) and reads the step with the project's measurement
+code: Q/C within 0.5 %. The same test runs the old trapezoid and expects
+it to read 0.95 and fail.
+
+The test-pulse trim was redone with the exact charge (``make trim``, tt,
+extracted csa): the pin step went from 0.4429 to 0.4661 V, error -0.049 %.
+
+The gain was re-centred with the gain stages' R2 (the stage is
+non-inverting, 1 + R2/R1, so 1 % of R2 moves the four stages by 2 %), with
+C1 scaled so that the stage stays flat. Each attempt, as the lowest and the
+highest gain read by the gain (code 2), peaking (codes 1 and 15, 4500 e-)
+and channel (codes 1 and 15, 9000 e-) benches over the seven corners of
+``channel`` and ``crossings`` (``signoff sim``, extracted csa):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Change
+     - Lowest (mV/fC)
+     - Highest (mV/fC)
+   * - 1
+     - R2 49.23 to 47.80 um, C1 10.76 to 10.55 um; gain and peaking
+       benches only
+     - 201.0 (gain, ff_hot_high)
+     - 297.6 (peaking, code 15, tt_cold_low)
+   * - 2
+     - after the mirror compensation and the new trim group (section 16),
+       which lowered every gain by about 2 %: R2 48.29 um, C1 10.62 um
+     - 202.6 (peaking, code 1, ff_hot_high)
+     - 299.0 (channel, code 15, tt_cold_low)
+   * - 3
+     - R2 48.17 um, C1 10.60 um
+     - 201.3 (peaking, code 1, ff_hot_high)
+     - 297.5 (channel, code 15, tt_cold_low)
+
+The channel bench reads about 1 % more than the peaking bench at the cold
+crossings, because its 9000 e- pulse sits higher on the gain stages'
+curve. Attempt 3 is the design: about 0.7 % to spare at the bottom and
+0.8 % at the top. The span, 1.478, is nearly the window's 1.5; it is the
+subject of the gain-margin revision (larger Cf units), not of this one.
+
+14 Benches at the sensor's 10 pA
+================================
+
+Every deck had ``.option rshunt=1e12``, which drains the floating middle
+nodes of Cf and Ctest and ``in`` itself: ``csa_out`` ramped at 1.26 mV/us at
+ss_cold_low and 1.52 mV/us at ff_hot, where 10 pA on Cf gives about 1.07
+mV/us. Every deck now has ``rshunt=1e15`` and ``gmin=1e-15``, under 1 fA at
+1 V. The ``csa`` bench prints the current that it reads from the ramp
+between steps (each ramp times the step charge over the step before it,
+the mean of four), and the row ``csa_leakage`` in ``signoff/csa.toml``
+holds it to 10 pA within 5 %.
+
+Its first reading, with the reset device of 1 x 0.15 um, was 10.56 pA at
+ff_hot (``signoff sim``, csa.toml, extracted). The extra 0.5 pA is the
+junction leakage of the reset device's diffusion at ``in``: its current at
+85 C, probed in the leakage bench with the gate held off, was 0.53 pA from
+the junction and 0.097 pA from the channel.
+
+* Attempt 1: the reset device at the minimum, 0.42 x 0.15 um. The leakage
+  read 10.36 pA at ff_hot, and the reset pedestal fell from 45.6 to 30.0 mV
+  at ss_cold_low (``signoff sim``, csa.toml, extracted). The reset-on loop
+  margin then fell to 34.0 deg at ss_cold and 31.5 deg at ss_cold_low
+  (``signoff sim``, stability), under the 45 deg of
+  ``csa_reset_stability``: with reset on, the device's Ron and the
+  capacitance at ``in`` form a lag between 1/(Ron Cin) and 1/(Ron Cf), and
+  the narrow device moved it onto the loop's crossing (phase -146.6 deg at
+  31.6 MHz). Not kept.
+* Variants at ss_cold, each a copy of the csa netlist with the device
+  edited (``signoff sim`` of the stability bench through a scratch
+  configuration, csa schematic): 1 um in one finger 64.1 deg; 1 um in two
+  0.5 um fingers with ``in`` on the shared drain 61.2 deg; 0.84 um in two
+  fingers 51.0 deg.
+
+Fix: two 0.5 um fingers with ``in`` on the shared middle diffusion, drawn so
+in ``layout/csa.tcl`` (``in`` rises on m2 over the top gate pads, the two
+outer ``fb`` stripes join through an m1 drop and an m2 jog, the two gate
+pads on an m1 loop; Magic reports no DRC error). The extracted junction at
+``in`` is 0.165 um2 with 1.66 um of edge. The ``csa`` bench (``signoff``,
+csa, extracted) reads 9.983 pA at tt, 10.001 at ss_cold, 10.309 at
+ff_hot, 9.987 at ss_cold_low and 10.299 at ff_hot_low, and the reset-on
+margin is 57.0 deg at ss_cold and 54.9 deg at ss_cold_low (``signoff``,
+channel and crossings, extracted csa).
+
+15 Drift before a long pulse
+============================
+
+The pulse measurement checked the baseline only in the microsecond before
+a charge, so a code-15 pulse whose baseline still moved through the 5 to
+7 us to its peak was read 2.8 to 3.5 % off and accepted. It now fits the
+baseline over one nominal peaking time before the charge (at least 1 us),
+takes the slope from the window's two halves, extrapolates from the
+window's middle to the peak, and fails when that drift exceeds 1 % of the
+amplitude. ``pulse-7`` in ``tests/measure.test`` fires a code-15 pulse on a
+1 mV/us ramp, which the old check accepts and the new one refuses (11.2 mV
+of drift); ``pulse-8`` fires it on a flat baseline, which both accept.
+
+With the new check the channel bench's code-15 charge, fired 20 us after
+the release, failed: its baseline was still recovering from the reset
+and drifted by 4.25 mV at tt and 1.81 mV at ff_hot_high at the peak
+(``signoff sim``, channel). The charge now fires 35 us after the release
+(at 67 us), the code-15 test pulse 45 us after it (112 us), and the
+peaking bench's code-15 charge 35 us after its release (52 us).
+
+16 Local feedback loops
+=======================
+
+The stability bench now breaks three more loops across sense links that
+carry no current, by the same double injection as the CSA and the
+shaper: the ``bias`` cell's vref amplifier (across R6), the off-level
+shift of ``reset_ctrl`` and ``csa_return`` (across R2 of ``reset_ctrl``),
+and the gm_cell's buffered mirror (across a 705 ohm link ``Rlink`` from
+``xa`` to the follower's gate ``xf``) in a CR and an integrator section at
+codes 1 and 15.
+
+The first run gave the vref amplifier 74.2 deg and the shift loop 84.2
+deg, but the mirror loop 11.5 deg at 37.8 MHz at tt (``signoff sim``,
+stability, extracted csa). A 10 mV step on the input of one gm_cell (a
+scratch deck of one gm_cell on the bias cell, not kept) rang at 38 MHz,
+its first overshoot three times the settled output current. The loop runs
+from ``xa`` (the drains of M1 and Mnd, high impedance and only its own
+parasitics) through the follower Mf to the mirror gates ``ng`` and back
+through Mnd; nothing set its dominant pole.
+
+The variants, in a scratch AC deck of one gm_cell with the bench's
+injection at tt (not kept), as margin, crossing and the phase of the
+cell's Gm at 1.6 MHz, the band of code 1:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Variant
+     - Margin (deg)
+     - Crossing (MHz)
+     - Gm phase at 1.6 MHz (deg)
+   * - as landed
+     - 11.1
+     - 37.8
+     - +2.9
+   * - 20 fF at xa
+     - 23.6
+     - 33.2
+     -
+   * - 50 fF at xa
+     - 40.1
+     - 27.6
+     -
+   * - 80 fF at xa
+     - 54.5
+     - 23.0
+     - -0.8
+   * - 100 fF at xa
+     - 63.3
+     - 20.4
+     - -1.6
+   * - 120 fF at xa
+     - 71.5
+     - 18.0
+     - -2.4
+   * - 100 fF at xa, follower at 9.3 uA
+     - 70.2
+     - 22.3
+     - -1.6
+   * - Mf 200 um wide, no capacitor
+     - 24.8
+     - 26.2
+     -
+   * - 1 pF at ng
+     - 20.9
+     - 16.9
+     -
+
+Fix: ``Cc``, a 7.5 x 7.5 um MIM (117 fF) from ``xa`` to vss. The mirror's
+margin is 67.7 to 76.4 deg over the seven corners (``signoff sim``,
+stability, extracted csa).
+
+The lag that the damped mirror adds to Gm peaks the integrators at code
+1, as the pair's transit time did (11.1): the code-1 pulse rose by 10 %
+at tt (201.6 mV against 183.3 mV at code 15, 4500 e-, ``signoff sim``,
+peaking, extracted csa) and its peaking time went from 0.476 to 0.499 us.
+The CR trim group of ``cr_trim`` now makes up less; as the code-1 to
+code-15 ratio of the peaking bench at tt (``signoff sim`` through scratch
+configurations with the trim edited, csa schematic):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Trim group
+     - Code 1 / code 15
+   * - 6 x 6 um (before)
+     - 1.10
+   * - 4 x 4 um
+     - 1.027
+   * - 3.5 x 3.5 um
+     - 1.013
+   * - 3 x 3 um
+     - 1.001
+
+The 3 x 3 um group is the design. With it the code-1 peaking time is
+0.489 us at tt, 0.3766 us at ss_cold_low (was 0.366), 0.3746 us at
+tt_cold_low and 0.6429 us at ff_hot_high (was 0.625002) (``signoff sim``,
+peaking, extracted csa).

@@ -12,13 +12,19 @@ plan against the specification before design work, and C1 and C2 from a
 second reading of the plan; neither step simulated anything. Cases R10 to
 R15 came from running the first landed channel at the crossings of the
 specification's ranges, R16 to R20 from a reading of the revised plan, and
-R21 from recomputing the landed ENC from the benches' own records. The
-benches named here are the decks under ``benches/`` that ``make signoff``
-runs (``signoff/channel.toml`` at tt, ss_cold and ff_hot,
-``signoff/crossings.toml`` at ss_cold_low, ff_hot_low and ff_hot_high,
-``signoff/csa.toml`` for the drawn amplifier), and the figures are from one
-such run, with every block on its schematic except the csa, which is
-extracted from its layout.
+R21 from recomputing the landed ENC from the benches' own records. Cases
+R22 to R31 came from a review of the landed channel: its netlists, benches
+and measurement code were read, and runs outside CI were made on the
+extracted csa with the other blocks on their schematics. The benches named
+here are the decks under ``benches/`` that ``make signoff`` runs
+(``signoff/channel.toml`` at tt, ss_cold and ff_hot,
+``signoff/crossings.toml`` at ss_cold_low, ff_hot_low, tt_cold_low and
+ff_hot_high, ``signoff/csa.toml`` for the drawn amplifier). Figures given
+for R22 and later are from one such run of this revision (``.ci/run`` in a
+clean clone), with every block on its schematic except the csa, which is
+extracted from its layout; figures of earlier rows are from the run of
+their own revision. Rows R23, R24 and R30 are open: their fixes are not
+built in this revision.
 
 2 Review table
 ==============
@@ -259,8 +265,122 @@ in the revised plan.
      - The noise bench releases its reset and fires 6 us later on a settled
        baseline. The pulse measurement fails when its baseline moves by
        more than 1 % of the amplitude in the microsecond before the
-       charge, with Tcl tests of a pulse on a rising and a falling ramp.
+       charge (since R27, over one nominal peaking time, extrapolated to
+       the peak), with Tcl tests of a pulse on a rising and a falling
+       ramp.
        With the revised shaper ENC is 114.7 e- at tt and at most 129.2 e-
        (ff_hot_low), so the 130 e- stretch row is met at every corner.
      - ``noise`` at six corners; ``pulse-4`` to ``pulse-6`` in
        ``tests/measure.test``
+   * - R22
+     - Every bench's charge was 0.95 of its nominal value: the trapezoid
+       ``pwl(t 0, t+0.5n I, t+9.5n I, t+10n 0)`` with ``I = Q/10n``
+       carries 9.5 ns of ``I``, and the measurements divide by Q. Measured
+       right, the code-2 gain reached about 304 mV/fC at ss_cold_low, and
+       the test-pulse trim left the tester's pulse 5 % light.
+     - binding rows fail once measured right
+     - One source, ``charge`` in ``benches/stimulus.sp``, of area exactly
+       Q, in every bench. The test-pulse trim was redone (pin step 0.4429
+       to 0.4661 V) and the gain re-centred with the gain stages' R2 (49.23
+       to 48.17 um). Every gain that the gain, peaking and channel benches
+       read at codes 1, 2 and 15 lies within 201.3 mV/fC (code 1,
+       ff_hot_high) and 297.5 mV/fC (code 15, tt_cold_low) over the seven
+       corners.
+     - ``tests/charge.test`` (the source into a 1 pF capacitor, Q/C within
+       0.5 %; the old trapezoid fails it); ``gain``, ``peaking``,
+       ``channel`` and ``testpulse`` in ``channel`` and ``crossings``
+   * - R23
+     - After R22 the charge gain spans about 1.47 over the corners against
+       the window's 1.5, so the best centring leaves about 1 % at each end;
+       most of the spread is Cf's 3 x 3 um MIM units.
+     - margin
+     - Open. Planned: Cf and Ctest of larger units in series strings,
+       redrawn, and the gain centred with 2 % at each end. In this revision
+       the span is 1.478 and the margins 0.7 % and 0.8 %.
+     - ``gain`` and ``channel`` in both configurations
+   * - R24
+     - At ff_hot_low each gain stage's PMOS output cascode is in triode at
+       the 9000 e- peak, because its gate shares ``vbp`` with the source
+       below it.
+     - margin, binding row at risk
+     - Open. Planned: the cascodes get their own bias, and
+       ``inl_mismatch`` runs at ff_hot_low as well as ss_cold_low.
+     - ``linearity`` with mismatch samples
+   * - R25
+     - The reset pedestal was 45.5 mV at ss_cold_low and 40.05 mV at ff_hot
+       on the extracted csa, against the headroom budget's 40 mV, while
+       the design notes gave 31.0 mV.
+     - figure wrong, budget missed
+     - The design notes (section 7) now carry the ``csa`` bench's
+       figures: 37.7 mV at tt, 34.7 at ss_cold, 39.7 at ff_hot, 47.9 at
+       ss_cold_low and 39.3 at ff_hot_low. The budget is still missed at
+       ss_cold_low; a minimum reset device brought it to 30.0 mV but cost
+       the reset-on loop its margin (design notes, section 14). Open.
+     - ``csa`` in ``csa.toml``
+   * - R26
+     - The benches ran at more than the specified leakage:
+       ``rshunt=1e12`` drained the floating MIM middle nodes and ``in``,
+       so ``csa_out`` ramped at 1.26 to 1.52 mV/us where 10 pA on Cf gives
+       about 1.07.
+     - rows not run at the specified condition
+     - ``rshunt=1e15`` and ``gmin=1e-15`` in every deck. The ``csa`` bench
+       prints the leakage current that it reads between steps, held by the
+       row ``csa_leakage`` (10 pA within 5 %): 9.983 to 10.309 pA over the
+       five corners. The first reading, 10.56 pA at ff_hot, was the reset
+       device's junction at ``in``; the device is now two 0.5 um fingers
+       with ``in`` on the shared drain (design notes, section 14).
+     - ``csa_leakage`` in ``csa.toml``
+   * - R27
+     - The pulse reader checked the baseline only in the microsecond
+       before a charge, so code-15 reads 2.8 to 3.5 % off were accepted.
+     - figure wrong at long codes
+     - The drift is fitted over one nominal peaking time before the charge
+       (at least 1 us), extrapolated to the peak and held to 1 % of the
+       amplitude. The channel bench's code-15 charge, then refused at 20 us
+       after release, fires 35 us after it.
+     - ``pulse-7`` (code-15 pulse on a 1 mV/us ramp: the old check accepts,
+       the new refuses) and ``pulse-8`` (flat: both accept) in
+       ``tests/measure.test``
+   * - R28
+     - ENC is set by the csa's fold-source reference and the ``vbn`` line,
+       about 70 % of ENC squared, not by the input device.
+     - performance, stretch row at risk
+     - Planned after the specification is built: the fold source's gate
+       and the ``vbn`` line into the csa filtered below the shaper's band,
+       and the fold source degenerated. In this revision ENC is 99.4 to
+       125.8 e- over the seven corners, so the 130 e- stretch row is met by
+       3.2 % at ff_hot_low.
+     - ``noise`` at every corner, with a per-device breakdown to come in
+       the design notes
+   * - R29
+     - The crossings' three corners did not hold the worst gain or the
+       fastest code-1 peaking: tt, -20 C, 1.62 V, low passives gives both.
+     - worst corner missing
+     - ``tt_cold_low`` added to the locked crossings and to ``make``'s list
+       of crossings. It gives the highest gain of the seven corners (291.6
+       mV/fC at code 2, 297.5 mV/fC at code 15 in the channel bench) and a
+       code-1 peaking time of 0.3746 us, under the row's 0.375; that row
+       stays pending.
+     - every row of ``crossings`` at ``tt_cold_low``
+   * - R30
+     - Five 9000 e- steps at code 15, each after the last pulse has
+       returned, read -8.8 % at ff_hot_low: the leakage ramp over the
+       130 us stack was not in the headroom budget.
+     - binding row fails at a slower code
+     - Open. Planned: the row ``stacked_steps_code15``, a lower baseline
+       and a higher output top at 1.62 V.
+     - ``stacked_steps_code15`` in ``channel`` and ``crossings`` (not built)
+   * - R31
+     - Not every feedback loop's stability was shown in CI: the vref
+       amplifier, the off-level shift loop and the gm_cell's buffered
+       mirror.
+     - required show missing
+     - The three loops join the stability bench by double injection
+       across sense links, held by ``local_loop_stability`` (at least 60
+       deg). The first run found the gm_cell mirror at 11.5 deg (38 MHz
+       ringing); a 117 fF MIM at ``xa`` makes it the dominant pole, and the
+       CR trim group was cut from 6 x 6 to 3 x 3 um to keep code 1 and code
+       15 at one gain (design notes, section 16). The row reads 67.7 deg
+       (tt_cold_low) to 75.6 deg over the seven corners.
+     - ``local_loop_stability`` in ``channel`` and ``crossings``;
+       ``stability-4`` to ``stability-6`` in ``tests/post.test``

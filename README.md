@@ -38,69 +38,81 @@ While rst is high and for about 1 us after it (blank), the CR units are
 parked between csa_out and vref, so the reset step never reaches the
 shaper. The shaper then settles with its own time constants, and the
 channel's benches fire their first charge 5 us after rst falls at code 1
-and 20 us after it at code 15, where the 10 pA leakage's baseline shift
-has built up at the slowest corner. The code may change only while rst is
-high.
+and 35 us after it at code 15, where the baseline has settled to within
+1 % of the pulse over the peaking time before the charge. The code may
+change only while rst is high.
 
 ## 1 Results
 
-The figures below come from one run of `make signoff` on this revision, in
-ngspice 45 with the kit's models. Every block is simulated from its
-schematic (xschem netlists of the leaf cells and the SPICE levels above
-them) except `csa`, which every bench simulates from its drawn layout,
-extracted with its wiring capacitance. The channel's corners are tt (1.8 V,
-27 C), ss_cold (ss, 1.62 V, -20 C, res and cap high) and ff_hot (ff, 1.98 V,
-85 C, res and cap low). The crossings of the specification's ranges are
-ss_cold_low (ss, 1.62 V, -20 C, low passives), ff_hot_low (ff, 1.62 V, 85 C,
-low passives) and ff_hot_high (ff, 1.98 V, 85 C, high passives). Rows with
-mismatch give their five samples as a range.
+The figures below come from one run of `.ci/run` (`make test`) on this
+revision in a clean clone, in ngspice 45 with the kit's models. Every
+block is simulated from its schematic (xschem netlists of the leaf cells
+and the SPICE levels above them) except `csa`, which every bench simulates
+from its drawn layout, extracted with its wiring capacitance. Every charge
+is exact (`charge` in `benches/stimulus.sp`, tested against an ideal
+capacitor), and the only leakage at `in` is the sensor's 10 pA and the
+devices' own. The channel's corners are tt (1.8 V, 27 C), ss_cold (ss,
+1.62 V, -20 C, res and cap high) and ff_hot (ff, 1.98 V, 85 C, res and cap
+low). The crossings of the specification's ranges are ss_cold_low (ss,
+1.62 V, -20 C, low passives), ff_hot_low (ff, 1.62 V, 85 C, low passives),
+tt_cold_low (tt, 1.62 V, -20 C, low passives) and ff_hot_high (ff, 1.98 V,
+85 C, high passives). Rows with mismatch give their five samples as a
+range.
 
-| Row | Limit | tt | ss_cold | ff_hot | ss_cold_low | ff_hot_low | ff_hot_high | Status |
-|---|---|---|---|---|---|---|---|---|
-| Peaking time, code 1 (us) | 0.375 to 0.625 | 0.476 | 0.560 | 0.406 | 0.366 | 0.404 | 0.625002 | missed at ss_cold_low and ff_hot_high |
-| Peaking time, code 15 (us) | 5.625 to 9.375 | 7.21 | 8.64 | 5.89 | 5.35 | 5.87 | 9.56 | missed at ss_cold_low and ff_hot_high |
-| Gain at 1 us (mV/fC) | 200 to 300 | 251.8 | 214.9 | 275.4 | 289.0 | 268.9 | 201.7 | met |
-| Gain, five samples at tt (mV/fC) | 200 to 300 | 249.7 to 252.3 | | | | | | met |
-| ENC at 1 us, .noise estimate (e- rms) | at most 200 | 114.7 | 102.7 | 128.7 | 104.6 | 129.2 | 124.7 | met |
-| Integral nonlinearity, 0 to 9000 e- (% FS) | under 1 | 0.07 | 0.22 | 0.65 | 0.20 | 0.29 | 0.63 | met |
-| INL, five samples at ss_cold_low (% FS) | under 1 | | | | 0.11 to 0.44 | | | met |
-| Fifth of five stacked steps (%) | within 5 | -0.30 | -0.23 | -0.40 | -0.91 | -0.98 | -0.07 | met |
-| Test pulse against 9000 e-, typical trim (%) | 5 at tt, 10 elsewhere | -0.03 | +2.50 | -3.98 | -5.70 | -4.93 | +4.75 | met |
-| Test pulse, five samples (%) | within 10 | | +2.40 to +2.66 | -4.01 to -3.89 | | | | met |
-| Power, including iref (mW) | at most 1.2 at tt | 0.800 | 0.703 | 0.897 | 0.704 | 0.732 | 0.897 | met |
-| Main function, misses | 0 | 0 | 0 | 0 | 5 | 0 | 2 | missed at ss_cold_low and ff_hot_high, all peaking |
-| Main function, five samples (misses) | 0 | 0 in each | 0 in each | 0 in each | | | | met |
-| CSA loop margin, reset open (deg) | at least 60 | 77.3 | 76.9 | 80.7 | 80.9 | 81.1 | 76.5 | met |
-| CSA loop margin, reset on (deg) | at least 45 | 87.4 | 64.0 | 89.7 | 61.8 | 82.3 | 92.2 | met |
-| Shaper loops, worst margin (deg) | at least 60 | 65.8 | 65.8 | 66.7 | 65.3 | 66.9 | 67.3 | met |
-| Bias start-up from a supply ramp (us) | at most 20 | 8.63 | 10.07 | 7.83 | 9.16 | 9.18 | 8.64 | met |
-| Reset switch current into in (pA) | at most 1 | 0.003 | 0.002 | 0.440 | 0.002 | 0.488 | 0.519 | met |
-| Reset switch current, five samples (pA) | at most 1 | | 0.002 | 0.38 to 0.47 | | | | met |
-| csa alone, fifth of five steps (%) | within 5 | -0.08 | -0.32 | -0.06 | -0.70 | -0.37 | | met |
+| Row | Limit | tt | ss_cold | ff_hot | ss_cold_low | ff_hot_low | tt_cold_low | ff_hot_high | Status |
+|---|---|---|---|---|---|---|---|---|---|
+| Peaking time, code 1 (us) | 0.375 to 0.625 | 0.489 | 0.578 | 0.417 | 0.377 | 0.415 | 0.3746 | 0.643 | missed at tt_cold_low and ff_hot_high |
+| Peaking time, code 15 (us) | 5.625 to 9.375 | 7.20 | 8.64 | 5.88 | 5.34 | 5.86 | 5.40 | 9.54 | missed at ss_cold_low, tt_cold_low and ff_hot_high |
+| Gain at 1 us, code 2 (mV/fC) | 200 to 300 | 251.7 | 214.6 | 275.3 | 288.1 | 268.2 | 291.6 | 201.9 | met |
+| Gain, five samples at tt (mV/fC) | 200 to 300 | 251.5 to 252.6 | | | | | | | met |
+| Gain of the peaking bench, codes 1 / 15, 4500 e- (mV/fC) | 200 to 300 | 252.6 / 251.7 | 211.1 / 215.3 | 279.2 / 278.1 | 286.1 / 292.2 | 268.3 / 276.0 | 291.9 / 295.4 | 201.3 / 203.0 | within |
+| Gain of the channel bench, codes 1 / 15, 9000 e- (mV/fC) | 200 to 300 | 252.8 / 253.0 | 212.3 / 218.8 | 285.1 / 284.6 | 288.7 / 295.2 | 270.7 / 282.6 | 291.9 / 297.5 | 205.5 / 207.2 | within |
+| ENC at 1 us, .noise estimate (e- rms) | at most 200 | 110.8 | 99.4 | 124.8 | 100.9 | 125.8 | 102.3 | 121.0 | met |
+| Integral nonlinearity, 0 to 9000 e- (% FS) | under 1 | 0.07 | 0.24 | 0.67 | 0.19 | 0.26 | 0.04 | 0.65 | met |
+| INL, five samples at ss_cold_low (% FS) | under 1 | | | | 0.09 to 0.29 | | | | met |
+| Fifth of five stacked steps (%) | within 5 | -0.31 | -0.25 | -0.42 | -1.04 | -1.09 | -0.78 | -0.11 | met |
+| Test pulse against 9000 e-, typical trim (%) | 5 at tt, 10 elsewhere | -0.05 | +2.41 | -4.00 | -5.72 | -4.98 | -4.93 | +4.72 | met |
+| Test pulse, five samples (%) | within 10 | | +2.15 to +2.56 | -4.20 to -3.88 | | | | | met |
+| Power, including iref (mW) | at most 1.2 at tt | 0.800 | 0.703 | 0.897 | 0.704 | 0.732 | 0.704 | 0.897 | met |
+| Main function, misses | 0 | 0 | 0 | 0 | 5 | 0 | 5 | 5 | missed at three crossings, all peaking |
+| Main function, five samples (misses) | 0 | 0 in each | 0 in each | 0 in each | | | | | met |
+| CSA loop margin, reset open (deg) | at least 60 | 76.2 | 76.5 | 79.2 | 79.5 | 79.8 | 79.6 | 76.0 | met |
+| CSA loop margin, reset on (deg) | at least 45 | 85.7 | 57.0 | 88.7 | 54.9 | 80.8 | 74.0 | 91.2 | met |
+| Shaper loops, worst margin (deg) | at least 60 | 66.7 | 66.6 | 67.1 | 66.1 | 67.3 | 65.9 | 67.7 | met |
+| Local loops (vref amplifier, off-level shift, gm_cell mirrors), worst margin (deg) | at least 60 | 70.8 | 75.0 | 70.6 | 71.3 | 70.2 | 67.7 | 75.6 | met |
+| Bias start-up from a supply ramp (us) | at most 20 | 8.66 | 10.07 | 7.84 | 9.15 | 9.12 | 9.30 | 8.61 | met |
+| Reset switch current into in (pA) | at most 1 | 0.003 | 0.003 | 0.238 | 0.003 | 0.251 | 0.003 | 0.258 | met |
+| Reset switch current, five samples (pA) | at most 1 | | 0.003 | 0.07 to 0.25 | | | | | met |
+| csa alone, fifth of five steps (%) | within 5 | -0.09 | -0.32 | -0.08 | -0.71 | -0.48 | | | met |
+| csa alone, leakage into in read between steps (pA) | 9.5 to 10.5 | 9.98 | 10.00 | 10.31 | 9.99 | 10.30 | | | met |
+| csa alone, reset pedestal (mV) | budget 40, no row | 37.7 | 34.7 | 39.7 | 47.9 | 39.3 | | | over budget at ss_cold_low |
 
 Every figure in the table is from the drawn and extracted csa with the
-other blocks on their schematics; the last row is the drawn amplifier on
-its own. The power row is judged at tt only; its figures at the other
-corners come from `signoff sim` of the power bench at each corner on the
-same revision, because the channel keeps 0.9 mW as its own budget for a
-later noise revision. The last row is the drawn amplifier's own
-configuration, `signoff/csa.toml`, which also holds the layout to zero DRC
-errors in Magic and KLayout and to an LVS match; it ends `SIGNOFF PASS`.
-The amplifier occupies 3358 um2 (45.3 x 74.2 um). The rows of the
-project's own are the reset switch's current, the gain and main function
-at every corner, and the mismatch samples at ss_cold, ff_hot and
-ss_cold_low.
+other blocks on their schematics; the last three rows are the drawn
+amplifier on its own. The power row is judged at tt only; its figures at
+the other corners come from `signoff sim` of the power bench at each
+corner on the same revision, because the channel keeps 0.9 mW as its own
+budget for a later noise revision. The two rows of bench gains are the
+pulses that the peaking and channel benches fire; the rows that judge
+them are the peaking rows and the main function, which also hold each
+pulse's gain to 200 to 300 mV/fC. The csa's own configuration,
+`signoff/csa.toml`, also holds the layout to zero DRC errors in Magic and
+KLayout and to an LVS match; it ends `SIGNOFF PASS`. The amplifier
+occupies 3358 um2 (45.3 x 74.2 um). The rows of the project's own are the
+reset switch's current, the local loops, the csa's leakage, the gain and
+main function at every corner, and the mismatch samples at ss_cold,
+ff_hot and ss_cold_low.
 
-The gain's lowest figure (201.7 mV/fC at ff_hot_high) and the highest
-pulse of the channel bench (296 mV/fC at code 15, ss_cold_low) are each
-about 1 % inside the window: the charge gain spans about 1.47 over the six
-corners, most of it from the 3 x 3 um MIM units of Cf (design notes,
-section 11.2).
+Over the seven corners the lowest gain is the code-1 pulse of the peaking
+bench at ff_hot_high (201.3 mV/fC) and the highest the code-15 pulse of
+the channel bench at tt_cold_low (297.5 mV/fC), 0.7 % and 0.8 % inside the
+window: the charge gain spans about 1.48, most of it from the 3 x 3 um MIM
+units of Cf (design notes, sections 11.2 and 13). The reset pedestal is
+over its 40 mV headroom budget at ss_cold_low (design notes, section 7).
 
 The stretch rows are printed by the same run and gate nothing. ENC of
-130 e- is met at every corner (129.2 e- at ff_hot_low). Peaking within
-15 % is missed at code 1 at ff_hot, ff_hot_low and both ends of the
-crossings, and at code 15 at ss_cold, ff_hot and the crossings.
+130 e- is met at every corner (125.8 e- at ff_hot_low). Peaking within
+15 % is met only at tt, at both codes.
 
 The channel ends `SIGNOFF OPEN` and so do the crossings. What is not met
 is listed in `signoff/pending` with its reason: at the crossings the
