@@ -302,30 +302,54 @@ C {devices/lab_pin.sym} 1620 -80 0 1 {name=l58 sig_type=std_logic lab=vbp}
 C {devices/lab_pin.sym} 1660 -110 0 0 {name=l59 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1660 -80 0 0 {name=l60 sig_type=std_logic lab=vdd}
 T {2 vbp units} 1580 -35 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 200 180 0 0 {name=C1 model=cap_mim_m3_1 W=3 L=3 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 200 150 0 0 {name=l61 sig_type=std_logic lab=in}
-C {devices/lab_pin.sym} 200 210 0 0 {name=l62 sig_type=std_logic lab=cfmid}
-T {Cf unit 19.9 fF, two in series} 140 225 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 560 180 0 0 {name=C2 model=cap_mim_m3_1 W=3 L=3 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 560 150 0 0 {name=l63 sig_type=std_logic lab=cfmid}
-C {devices/lab_pin.sym} 560 210 0 0 {name=l64 sig_type=std_logic lab=ret}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 200 180 0 0 {name=C1 model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 200 150 0 0 {name=l200 sig_type=std_logic lab=ret}
+C {devices/lab_pin.sym} 200 210 0 0 {name=l201 sig_type=std_logic lab=cf1}
+T {Cf unit, 5 x 5 um (53 fF), four in series: 13.3 fF, whose width and edge terms move less over the cap corners than those of 3 x 3 um units} 140 225 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 560 180 0 0 {name=C2 model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 560 150 0 0 {name=l202 sig_type=std_logic lab=cf1}
+C {devices/lab_pin.sym} 560 210 0 0 {name=l203 sig_type=std_logic lab=cf2}
 T {Cf unit} 500 225 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 920 180 0 0 {name=C3 model=cap_mim_m3_1 W=3 L=3 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 920 150 0 0 {name=l65 sig_type=std_logic lab=tpn}
-C {devices/lab_pin.sym} 920 210 0 0 {name=l66 sig_type=std_logic lab=ctmid}
-T {Ctest unit 19.9 fF, two in series} 860 225 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1280 180 0 0 {name=C4 model=cap_mim_m3_1 W=3 L=3 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1280 150 0 0 {name=l67 sig_type=std_logic lab=ctmid}
-C {devices/lab_pin.sym} 1280 210 0 0 {name=l68 sig_type=std_logic lab=in}
-T {Ctest unit} 1220 225 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 200 440 0 0 {name=C5 model=cap_mim_m3_1 W=3 L=3 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 200 410 0 0 {name=l90 sig_type=std_logic lab=tpn}
-C {devices/lab_pin.sym} 200 470 0 0 {name=l91 sig_type=std_logic lab=ctmid2}
-T {second Ctest pair, halves the pin step} 140 485 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 560 440 0 0 {name=C6 model=cap_mim_m3_1 W=3 L=3 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 560 410 0 0 {name=l92 sig_type=std_logic lab=ctmid2}
-C {devices/lab_pin.sym} 560 470 0 0 {name=l93 sig_type=std_logic lab=in}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 920 180 0 0 {name=C3 model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 920 150 0 0 {name=l204 sig_type=std_logic lab=cf2}
+C {devices/lab_pin.sym} 920 210 0 0 {name=l205 sig_type=std_logic lab=cf3}
+T {Cf unit} 860 225 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1280 180 0 0 {name=C4 model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1280 150 0 0 {name=l206 sig_type=std_logic lab=cf3}
+C {devices/lab_pin.sym} 1280 210 0 0 {name=l207 sig_type=std_logic lab=in}
+T {Cf unit} 1220 225 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 200 440 0 0 {name=C5 model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 200 410 0 0 {name=l208 sig_type=std_logic lab=tpn}
+C {devices/lab_pin.sym} 200 470 0 0 {name=l209 sig_type=std_logic lab=ta1}
+T {Ctest unit, two strings of four as Cf: 26.5 fF, the same middle nodes as Cf so the ratio holds} 140 485 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 560 440 0 0 {name=C6 model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 560 410 0 0 {name=l210 sig_type=std_logic lab=ta1}
+C {devices/lab_pin.sym} 560 470 0 0 {name=l211 sig_type=std_logic lab=ta2}
 T {Ctest unit} 500 485 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 920 440 0 0 {name=C7 model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 920 410 0 0 {name=l212 sig_type=std_logic lab=ta2}
+C {devices/lab_pin.sym} 920 470 0 0 {name=l213 sig_type=std_logic lab=ta3}
+T {Ctest unit} 860 485 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1280 440 0 0 {name=C8 model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1280 410 0 0 {name=l214 sig_type=std_logic lab=ta3}
+C {devices/lab_pin.sym} 1280 470 0 0 {name=l215 sig_type=std_logic lab=in}
+T {Ctest unit} 1220 485 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 200 700 0 0 {name=C9 model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 200 670 0 0 {name=l216 sig_type=std_logic lab=tpn}
+C {devices/lab_pin.sym} 200 730 0 0 {name=l217 sig_type=std_logic lab=tb1}
+T {second Ctest string, halves the pin step} 140 745 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 560 700 0 0 {name=C10 model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 560 670 0 0 {name=l218 sig_type=std_logic lab=tb1}
+C {devices/lab_pin.sym} 560 730 0 0 {name=l219 sig_type=std_logic lab=tb2}
+T {Ctest unit} 500 745 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 920 700 0 0 {name=C11 model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 920 670 0 0 {name=l220 sig_type=std_logic lab=tb2}
+C {devices/lab_pin.sym} 920 730 0 0 {name=l221 sig_type=std_logic lab=tb3}
+T {Ctest unit} 860 745 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1280 700 0 0 {name=C12 model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1280 670 0 0 {name=l222 sig_type=std_logic lab=tb3}
+C {devices/lab_pin.sym} 1280 730 0 0 {name=l223 sig_type=std_logic lab=in}
+T {Ctest unit} 1220 745 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1640 180 0 0 {name=M15
 L=0.15
 W=1

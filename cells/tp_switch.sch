@@ -145,14 +145,10 @@ C {devices/lab_pin.sym} 540 -340 0 1 {name=l26 sig_type=std_logic lab=tps}
 C {devices/lab_pin.sym} 580 -370 0 0 {name=l27 sig_type=std_logic lab=tpn}
 C {devices/lab_pin.sym} 580 -340 0 0 {name=l28 sig_type=std_logic lab=vdd}
 T {thin-oxide capacitor, inverted at both pin levels with tpn near vdd} 500 -295 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 920 -340 0 0 {name=C1 model=cap_mim_m3_1 W=3 L=3 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 920 -340 0 0 {name=C1 model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 920 -370 0 0 {name=l29 sig_type=std_logic lab=tpn}
 C {devices/lab_pin.sym} 920 -310 0 0 {name=l30 sig_type=std_logic lab=vss}
-T {divider unit, same as the Ctest unit} 860 -295 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1280 -340 0 0 {name=C2 model=cap_mim_m3_1 W=3 L=3 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1280 -370 0 0 {name=l31 sig_type=std_logic lab=tpn}
-C {devices/lab_pin.sym} 1280 -310 0 0 {name=l32 sig_type=std_logic lab=vss}
-T {divider unit} 1220 -295 0 0 0.2 0.2 {}
+T {divider unit, same as the Ctest unit: one unit against the two Ctest strings keeps Ctest a third of the tpn node, as with 3 x 3 um units} 860 -295 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1640 -340 0 0 {name=M10P
 L=0.15
 W=0.84

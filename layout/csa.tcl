@@ -27,7 +27,7 @@ set sizes {
 }
 
 # Cf and Ctest units (cap_mim_m3_1, square, um)
-set cap_side 3
+set cap_side 5
 
 foreach {name model width length fingers} $sizes {
     set model_of($name) $model
@@ -288,14 +288,17 @@ box values 0 0 0 0
 # Cf and Ctest array
 # -----------------------------------------------------------------------------
 
-# Six by four units: Ctest (C3 to C6) as a square at the centre, Cf (C1, C2)
-# at opposite corners beside it, and dummies with both plates on vss filling
-# the rest. Every plate is wired on m4; in, tpn and ret leave upwards through
-# the column gaps.
+# Six by five units: Cf (C1 to C4) as a string of four across the middle
+# row, the two Ctest strings (C5 to C8, C9 to C12) in the rows above and
+# below it, and a ring of dummies with both plates on vss. Each string runs
+# left to right, one unit's bottom strip to the next unit's top, so every
+# middle node carries one bottom plate and one short m4 jumper. in takes
+# the right-hand bottoms, ret and tpn the left-hand tops; tpn joins its two
+# rows on m5 over the middle row.
 set unit_w   [expr {$cap_side + 1.86}]
 set unit_h   [expr {$cap_side + 0.4}]
 set gap_x    1.6
-set gap_y    1.2
+set gap_y    1.8
 set pitch_x  [expr {$unit_w + $gap_x}]
 set pitch_y  [expr {$unit_h + $gap_y}]
 set array_x  1.2
@@ -303,10 +306,11 @@ set array_y  1.5
 
 # rows from the bottom, - for a dummy
 set array_map {
-    {-  -   -   -   -   -}
-    {-  -   C5  C6  C1  -}
-    {-  C2  C3  C4  -   -}
-    {-  -   -   -   -   -}
+    {-  -   -    -    -    -}
+    {-  C5  C6   C7   C8   -}
+    {-  C1  C2   C3   C4   -}
+    {-  C9  C10  C11  C12  -}
+    {-  -   -    -    -    -}
 }
 set columns [llength [lindex $array_map 0]]
 set rows    [llength $array_map]
@@ -349,43 +353,47 @@ for {set row 0} {$row < $rows} {incr row} {
 
 set array_r   [expr {$array_x + $columns * $pitch_x - $gap_x}]
 set array_t   [expr {$array_y + $rows * $pitch_y - $gap_y}]
-set mid_low   [expr {$array_y + $pitch_y + $unit_h / 2}]
-set mid_high  [expr {$array_y + 2 * $pitch_y + $unit_h / 2}]
-set chan_down [expr {$array_y + $pitch_y - $gap_y / 2}]
-set chan_mid  [expr {$array_y + 2 * $pitch_y - $gap_y / 2}]
-set chan_up   [expr {$array_y + 3 * $pitch_y - $gap_y / 2}]
 set exit_y    [expr {$array_t + 1.45}]
 set strip_x   [expr {$unit_w - 0.26}]
+foreach row {1 2 3} {
+    set mid($row) [expr {$array_y + $row * $pitch_y + $unit_h / 2}]
+}
 
-# ctmid: C3 bottom to C4 top, ctmid2: C5 bottom to C6 top
-hwire m4 $mid_high [expr {$cap_x(C3) + $strip_x}] [expr {$cap_x(C4) + 1.0}] 0.6
-hwire m4 $mid_low [expr {$cap_x(C5) + $strip_x}] [expr {$cap_x(C6) + 1.0}] 0.6
+# strings: each unit's bottom strip to the next unit's top
+foreach {row string} {1 {C5 C6 C7 C8} 2 {C1 C2 C3 C4} 3 {C9 C10 C11 C12}} {
+    foreach unit [lrange $string 0 end-1] next [lrange $string 1 end] {
+        hwire m4 $mid($row) [expr {$cap_x($unit) + $strip_x}] [expr {$cap_x($next) + 1.0}] 0.6
+    }
+}
 
-# in: C4 and C6 bottoms and C1 top, up the gap right of C4
+# in: the three right-hand bottoms, up the gap right of the strings
 set in_x [expr {$cap_x(C4) + $unit_w + $gap_x / 2}]
-hwire m4 $mid_high [expr {$cap_x(C4) + $strip_x}] $in_x 0.6
-hwire m4 $mid_low [expr {$cap_x(C6) + $strip_x}] [expr {$cap_x(C1) + 1.0}] 0.6
-vwire m4 $in_x $mid_low $exit_y
+foreach {row unit} {1 C8 2 C4 3 C12} {
+    hwire m4 $mid($row) [expr {$cap_x($unit) + $strip_x}] [expr {$in_x + 0.2}] 0.6
+}
+vwire m4 $in_x [expr {$mid(1) - 0.3}] $exit_y
 
-# tpn: C5 and C3 tops, along the upper channel, up the gap left of C3
-set tpn_x [expr {$cap_x(C3) - $gap_x / 2}]
-vwire m4 [expr {$cap_x(C3) + 1.5}] $mid_low [expr {$chan_up + 0.2}]
-hwire m4 $chan_up $tpn_x [expr {$cap_x(C3) + 1.7}]
-vwire m4 $tpn_x [expr {$chan_up - 0.2}] $exit_y
+# ret: the top of C1, up the gap left of the strings
+set ret_x [expr {$cap_x(C1) - $gap_x / 2}]
+hwire m4 $mid(2) [expr {$ret_x - 0.2}] [expr {$cap_x(C1) + 1.0}] 0.6
+vwire m4 $ret_x [expr {$mid(2) - 0.3}] $exit_y
 
-# ret: C2 bottom, along the upper channel, up the gap left of C2
-set ret_x [expr {$cap_x(C2) - $gap_x / 2}]
-vwire m4 [expr {$cap_x(C2) + $strip_x}] [expr {$mid_high + 1.0}] [expr {$chan_up + 0.2}]
-hwire m4 $chan_up $ret_x [expr {$cap_x(C2) + $strip_x + 0.2}]
-vwire m4 $ret_x [expr {$chan_up - 0.2}] $exit_y
-
-# cfmid: C2 top down the gap left of C5, along the lower channel to C1 bottom
-set cfmid_x [expr {$cap_x(C5) - $gap_x / 2}]
-vwire m4 [expr {$cap_x(C2) + 1.5}] [expr {$chan_mid - 0.2}] [expr {$mid_high - 0.5}]
-hwire m4 $chan_mid [expr {$cap_x(C2) + 1.3}] [expr {$cfmid_x + 0.2}]
-vwire m4 $cfmid_x [expr {$chan_down - 0.2}] [expr {$chan_mid + 0.2}]
-hwire m4 $chan_down [expr {$cfmid_x - 0.2}] [expr {$cap_x(C1) + $strip_x + 0.2}]
-vwire m4 [expr {$cap_x(C1) + $strip_x}] [expr {$chan_down - 0.2}] [expr {$mid_low - 1.0}]
+# tpn: the tops of C5 and C9 drop into the channels below them, where a
+# via4 clears the top-plate contact, and join on m5 over C1
+set tpn_x   [expr {$cap_x(C1) + $cap_side / 2.0}]
+set tpn_top [expr {$exit_y - 0.2}]
+proc via4 {x y} {
+    crect m4 $x $y 1.2 1.2
+    crect m5 $x $y 1.6 1.6
+    crect via4 $x $y 1.18 1.18
+}
+foreach unit {C5 C9} {
+    set drop_y [expr {$cap_y($unit) - $gap_y / 2}]
+    vwire m4 $tpn_x $drop_y [expr {$cap_y($unit) + 1.0}] 0.6
+    via4 $tpn_x $drop_y
+}
+via4 $tpn_x $tpn_top
+vwire m5 $tpn_x [expr {$cap_y(C5) - $gap_y / 2 - 0.8}] [expr {$tpn_top + 0.8}] 1.6
 
 # dummies: m3 skirt along the bottom, down to the ring
 rect m3 $array_x -0.3 $array_r [expr {$array_y + 0.5}]
