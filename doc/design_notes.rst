@@ -301,8 +301,10 @@ within 1 % at every corner. The fb source loses 7.6 % of its current at
 ss_cold_low, more than the plan's 3 %, and the row holds with it. The
 reset pedestal misses its 40 mV at ss_cold_low by 7.9 mV (37.7 mV at tt,
 34.7 at ss_cold, 39.7 at ff_hot, 39.3 at ff_hot_low, ``signoff``, csa); it stays
-over budget in this revision, and the 0.42 um device that brought it to
-30.0 mV cost the reset-on loop its margin (section 14).
+over budget with that Cf, and the 0.42 um device that brought it to 30.0
+mV cost the reset-on loop its margin (section 14). The Cf of 13.3 fF of
+section 18 brings it within budget at every corner (34.1 mV at
+ss_cold_low).
 
 The following failures were met on the way.
 
@@ -913,3 +915,120 @@ The 3 x 3 um group is the design. With it the code-1 peaking time is
 0.489 us at tt, 0.3766 us at ss_cold_low (was 0.366), 0.3746 us at
 tt_cold_low and 0.6429 us at ff_hot_high (was 0.625002) (``signoff sim``,
 peaking, extracted csa).
+
+18 Range for slow stacks and the gain's margin
+==============================================
+
+Five 9000 e- steps at code 15 must each land after the last pulse has
+returned. At 30 us apart the pulse reader refused the stack at tt, ss_cold
+and ff_hot_high, because the last pulse's tail still moved the baseline
+over the 7.5 us before the next charge (8.5 mV at tt, 57 mV at
+ff_hot_high). The bench ``stack15`` therefore fires every 45 us, where the
+tail's drift is under 0.3 % of a pulse at 9.5 us of peaking. With Cf of
+two 3 x 3 um units the stack read -26.2 % at ff_hot_low, -14.0 % at
+ss_cold_low and -0.13 % at ff_hot_high (``signoff sim``, stack15,
+extracted csa). The stack takes 215 us from the release, over which the
+sensor's 10 pA ramps ``csa_out`` by about 240 mV on Cf at low capacitors,
+and five steps of 160 mV then reach 1.37 V, above the amplifier's top of
+about 1.25 V at ff_hot_low.
+
+Fix: Cf of 13.3 fF instead of 9.95 fF, as a string of four 5 x 5 um MIM
+units. The larger Cf cuts the steps and the ramp by a quarter, so the
+fifth step of the stack sits near 1.1 V at ff_hot_low, and the larger
+units move less over the cap corners. One unit of each size, run at the
+three cap corners in a scratch AC deck at tt (not kept), gave the
+following spread.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Unit
+     - Capacitance, typical
+     - Cap high
+     - Cap low
+   * - 3 x 3 um
+     - 19.8 fF
+     - +18.3 %
+     - -16.3 %
+   * - 5 x 5 um
+     - 53.0 fF
+     - +15.7 %
+     - -14.3 %
+   * - 6 x 6 um
+     - 75.6 fF
+     - +15.0 %
+     - -13.7 %
+   * - 10 x 10 um
+     - 206 fF
+     - +13.6 %
+     - -12.7 %
+
+Ctest is two strings of the same four units (26.5 fF), and the test-pulse
+divider in ``tp_switch`` is one unit of the same size, which keeps Ctest a
+third of the ``tpn`` node as before. In ``layout/csa.tcl`` the Cf string
+runs along the middle row between the two Ctest strings, inside a ring of
+dummies, so all three share one centroid. Each string runs from one unit's
+bottom strip to the next unit's top, so every middle node holds one bottom
+plate and one short m4 jumper. ``tpn`` joins its two rows on m5, through
+via4 placed in the channels below the units, because the top plate's
+contact fills the whole plate. The extracted middle nodes carry 0.91 to
+1.13 fF to vss on Cf and 1.35 to 1.57 fF on Ctest, and each Cf middle node
+couples by 0.41 fF to each of its two Ctest neighbours. Magic and KLayout
+report no DRC error and LVS matches (``signoff``, csa). The csa now takes
+5434.6 um2, against 3357.6 um2 before.
+
+The reset pedestal falls with the larger Cf: 28.0 mV at tt, 26.0 at
+ss_cold, 29.3 at ff_hot, 34.1 at ss_cold_low and 28.8 at ff_hot_low
+(``signoff sim``, csa.toml, extracted), within the 40 mV of the headroom
+budget at every corner. The ``csa`` bench's leakage reads 9.987 to 10.319
+pA in the same run.
+
+The gain stages make up the lower CSA gain. Each centring attempt, as the
+lowest and the highest gain that the gain, peaking and channel benches
+read at codes 1, 2 and 15 over the seven corners (``signoff sim``,
+extracted csa unless noted):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Change
+     - Lowest (mV/fC)
+     - Highest (mV/fC)
+   * - 1
+     - R2 55.29 um, C1 11.6 um, csa on its schematic; gain bench at tt only
+     - 271.1 at tt
+     -
+   * - 2
+     - the same, csa extracted; gain bench only
+     - 202.5 (code 2, ff_hot_high)
+     - 279.0 (code 2, tt_cold_low)
+   * - 3
+     - R2 55.84 um, C1 11.67 um; every code-1 pulse read 4.5 % above the
+       code-15 pulse (257.8 against 247.0 mV/fC at tt, channel)
+     - 202.4 (peaking, code 15, ff_hot_high)
+     - 290.3 (channel, code 1, tt_cold_low)
+   * - 4
+     - R2 55.84 um, C1 11.48 um
+     - 200.8 (peaking, code 1, ff_hot_high)
+     - 282.8 (channel, code 15, tt_cold_low)
+   * - 5
+     - R2 56.55 um, C1 11.56 um
+     - 206.5 (peaking, code 1, ff_hot_high)
+     - 290.6 (channel, code 15, tt_cold_low)
+
+The fault of attempt 3 was C1. With R2 and C1 in proportion the stage
+stays flat only if C1 plus the parasitic at ``x`` follows R2 over R1, and
+C1 had been scaled as if all of it did. One gain stage alone at tt (a
+scratch AC deck, not kept) gave +0.7 % at 1 MHz against 10 kHz with C1 of
+11.67 um, where the landed stage gave -0.7 %; four stages then lifted the
+code-1 band by about 5 %. 11.48 um gives -0.7 % again, and attempt 5
+scales it with R2. Attempt 5 is the design: 3.2 % to spare at the bottom
+and 3.1 % at the top, with the test-pulse trim redone (pin step 0.4909 V,
+``make trim``, error -0.08 %).
+
+The larger Cf raises the ENC, because the shaper's noise, referred to the
+input, grows with Cf: 125.4 e- at tt and 113.6 to 140.9 e- over the seven
+corners (``signoff sim``, noise, extracted csa), against 110.8 and 99.4 to
+125.8 e- before. The 200 e- row and the plan's 160 e- hold; the 130 e-
+stretch row is now missed at ff_hot, ff_hot_low and ff_hot_high.
