@@ -43,9 +43,63 @@ vc3  c3_a  0 0
 .control
 set wr_singlescale
 set wr_vecnames
-save v(out)
+
+* gain-stage devices, by name and model
+set stages  = ( 1 2 3 4 )
+set devices = ( mt m1 m2 m3 m4 m5 m6 m7 m8 m9 m10 )
+set models  = ( pfet_01v8 pfet_01v8_lvt pfet_01v8_lvt nfet_01v8 nfet_01v8 nfet_01v8_lvt
++ nfet_01v8_lvt pfet_01v8 pfet_01v8 pfet_01v8_lvt pfet_01v8_lvt )
+
+save v(out) v(xchannel.xloop.xshaper.s1) v(xchannel.xloop.xshaper.s2)
++ v(xchannel.xloop.xshaper.s3) v(xchannel.xloop.shaped)
+foreach stage $stages
+  let k = 1
+  foreach device $devices
+    set path = "@m.xchannel.xloop.xshaper.xrc{$stage}.xgain.x{$device}.msky130_fd_pr__$models[$&k]"
+    save {$path}[vds] {$path}[vdsat]
+    let k = k + 1
+  end
+end
+
 tran 5n 47u 0 20n
 wrdata wave.txt v(out)
+
+* gain-stage saturation at the fifth peak
+* Each stage is read where its own output peaks. The margin is |Vds| - Vdsat,
+* so a negative figure is a device in triode.
+let fifth = tq1 + 4 * spacing
+let last = fifth + spacing - 100n
+let worst = 1e3
+let worst_stage = 0
+set worst_device = none
+foreach stage $stages
+  if $stage = 4
+    set node = "v(xchannel.xloop.shaped)"
+  else
+    set node = "v(xchannel.xloop.xshaper.s{$stage})"
+  end
+  meas tran stage_peak_time max_at $node from=$&fifth to=$&last
+  let stage_worst = 1e3
+  let k = 1
+  foreach device $devices
+    set path = "@m.xchannel.xloop.xshaper.xrc{$stage}.xgain.x{$device}.msky130_fd_pr__$models[$&k]"
+    let margin_wave = abs({$path}[vds]) - {$path}[vdsat]
+    meas tran device_margin find margin_wave at=$&stage_peak_time
+    let stage_worst = min(stage_worst, device_margin)
+    if device_margin < worst
+      let worst = device_margin
+      let worst_stage = $stage
+      set worst_device = $device
+    end
+    let k = k + 1
+  end
+  let stage_mv = stage_worst * 1e3
+  echo "gain_stage{$stage}_margin_mv = $&stage_mv"
+end
+let worst_mv = worst * 1e3
+echo "gain_stage_margin_mv = $&worst_mv"
+echo "gain_stage_margin_stage = $&worst_stage"
+echo "gain_stage_margin_device: $worst_device"
 echo "" > schedule.txt
 let k = 0
 while k < 5
