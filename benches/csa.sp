@@ -32,7 +32,7 @@ xref    iref 0 reference
 * -----------------------------------------------------------------------------
 * Front end as in the channel
 * -----------------------------------------------------------------------------
-xbias   iref vbn vbp vbnc vbpc vref vdd 0 bias
+xbias   iref vbn vbp vbnc vbpc vbpc_lvt vref vdd 0 bias
 xcsa    in fb csa_out csa_out tpn rstg vbn vbp vbnc vbpc vdd 0 csa
 xreturn fb csa_out csa_out rstg pg vdd 0 csa_return
 xreset  rst rstg blank vbn vbp pg vdd 0 reset_ctrl

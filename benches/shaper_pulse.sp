@@ -16,7 +16,7 @@
 * -----------------------------------------------------------------------------
 vdd   vdd 0 {vdd}
 xref  iref 0 reference
-xbias iref vbn vbp vbnc vbpc vref vdd 0 bias
+xbias iref vbn vbp vbnc vbpc vbpc_lvt vref vdd 0 bias
 
 * -----------------------------------------------------------------------------
 * Code 1, rst and blank low, through kit buffers
@@ -32,7 +32,7 @@ xlow  0      0 0 vdd vdd low  sky130_fd_sc_hd__buf_2
 * and steps by 50 mV, a third of a 9000 e- step.
 vstep step 0 pwl(0 {vdd/4 + 0.05} {t_step} {vdd/4 + 0.05} {t_step+1n} {vdd/4 + 0.10})
 rstep step csa_out 1k
-xshaper csa_out shaped high low low low low low vref vbn vbp vdd 0 shaper
+xshaper csa_out shaped high low low low low low vref vbn vbp vbpc_lvt vdd 0 shaper
 xfollow shaped out vbp vdd 0 out_follower
 cload   out 0 2p
 

@@ -56,7 +56,7 @@ ip_csa_reset 0 a_csa_reset dc 0 ac 0
 * Shaper loops on one bias block
 * -----------------------------------------------------------------------------
 xrs   irefs 0 reference
-xbias irefs vbn vbp vbnc vbpc vref vdd 0 bias
+xbias irefs vbn vbp vbnc vbpc vbpc_lvt vref vdd 0 bias
 vcsa  csa_dc 0 0.45
 
 * CR section, gm_cell loop
@@ -73,18 +73,18 @@ ip_shaper_cr15 0 a_shaper_cr15 dc 0 ac 0
 * integrator, gm_cell loop, with its gain stage as load
 xgi1  vref b_shaper_int1 a_shaper_int1 vbn vbp vdd 0 gm_cell
 xbi1  a_shaper_int1 0 hi lo lo lo lo lo lo lo vref 0 cap_bank
-xai1  a_shaper_int1 si1 si1 vref vbn vbp vdd 0 gain_stage
+xai1  a_shaper_int1 si1 si1 vref vbn vbp vbpc_lvt vdd 0 gain_stage
 vp_shaper_int1 b_shaper_int1 a_shaper_int1 dc 0 ac 1
 ip_shaper_int1 0 a_shaper_int1 dc 0 ac 0
 
 xgi15 vref b_shaper_int15 a_shaper_int15 vbn vbp vdd 0 gm_cell
 xbi15 a_shaper_int15 0 hi hi hi hi lo lo lo lo vref 0 cap_bank
-xai15 a_shaper_int15 si15 si15 vref vbn vbp vdd 0 gain_stage
+xai15 a_shaper_int15 si15 si15 vref vbn vbp vbpc_lvt vdd 0 gain_stage
 vp_shaper_int15 b_shaper_int15 a_shaper_int15 dc 0 ac 1
 ip_shaper_int15 0 a_shaper_int15 dc 0 ac 0
 
 * gain stage into the next gm_cell
-xag   vref b_shaper_gain a_shaper_gain vref vbn vbp vdd 0 gain_stage
+xag   vref b_shaper_gain a_shaper_gain vref vbn vbp vbpc_lvt vdd 0 gain_stage
 xgl   a_shaper_gain ng ng vbn vbp vdd 0 gm_cell
 xbl   ng 0 hi lo lo lo lo lo lo lo vref 0 cap_bank
 cwg   a_shaper_gain 0 10f
@@ -92,7 +92,7 @@ vp_shaper_gain b_shaper_gain a_shaper_gain dc 0 ac 1
 ip_shaper_gain 0 a_shaper_gain dc 0 ac 0
 
 * last gain stage into the follower and the 2 pF receiver
-xa4   vref b_shaper_gain4 a_shaper_gain4 vref vbn vbp vdd 0 gain_stage
+xa4   vref b_shaper_gain4 a_shaper_gain4 vref vbn vbp vbpc_lvt vdd 0 gain_stage
 xf4   a_shaper_gain4 out4 vbp vdd 0 out_follower
 cw4   a_shaper_gain4 0 10f
 cl4   out4 0 2p
@@ -133,11 +133,11 @@ xmcr15   csa_dc ncr15 hi hi hi hi lo lo lo lo hi lo vref vbn vbp vdd 0 cr_sectio
 vp_local_mirror_cr15 xmcr15.xgm.xf xmcr15.xgm.xa dc 0 ac 1
 ip_local_mirror_cr15 0 xmcr15.xgm.xa dc 0 ac 0
 
-xmint1   vref nint1 sint1 hi lo lo lo vref vbn vbp vdd 0 rc_section
+xmint1   vref nint1 sint1 hi lo lo lo vref vbn vbp vbpc_lvt vdd 0 rc_section
 vp_local_mirror_int1 xmint1.xgm.xf xmint1.xgm.xa dc 0 ac 1
 ip_local_mirror_int1 0 xmint1.xgm.xa dc 0 ac 0
 
-xmint15  vref nint15 sint15 hi hi hi hi vref vbn vbp vdd 0 rc_section
+xmint15  vref nint15 sint15 hi hi hi hi vref vbn vbp vbpc_lvt vdd 0 rc_section
 vp_local_mirror_int15 xmint15.xgm.xf xmint15.xgm.xa dc 0 ac 1
 ip_local_mirror_int15 0 xmint15.xgm.xa dc 0 ac 0
 

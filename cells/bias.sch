@@ -9,6 +9,7 @@ C {devices/iopin.sym} -400 -360 0 0 {name=p2 lab=vbn}
 C {devices/iopin.sym} -400 -320 0 0 {name=p3 lab=vbp}
 C {devices/iopin.sym} -400 -280 0 0 {name=p4 lab=vbnc}
 C {devices/iopin.sym} -400 -240 0 0 {name=p5 lab=vbpc}
+C {devices/iopin.sym} -400 -80 0 0 {name=p9 lab=vbpc_lvt}
 C {devices/iopin.sym} -400 -200 0 0 {name=p6 lab=vref}
 C {devices/iopin.sym} -400 -160 0 0 {name=p7 lab=vdd}
 C {devices/iopin.sym} -400 -120 0 0 {name=p8 lab=vss}
@@ -181,3 +182,21 @@ C {devices/lab_pin.sym} 1280 1850 2 0 {name=l213 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1240 1820 0 0 {name=l214 sig_type=std_logic lab=vt}
 C {devices/lab_pin.sym} 1280 1820 2 0 {name=l215 sig_type=std_logic lab=nr}
 T {replica of the gm_cell follower, as Mf at the same current; vt lands where each gm_cell holds xa} 1320 1860 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 2080 0 0 {name=M23 L=8 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 2050 2 0 {name=l216 sig_type=std_logic lab=vbpc_lvt}
+C {devices/lab_pin.sym} -20 2080 0 0 {name=l217 sig_type=std_logic lab=vbn}
+C {devices/lab_pin.sym} 20 2110 2 0 {name=l218 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 20 2080 2 0 {name=l219 sig_type=std_logic lab=vss}
+T {about 0.45 uA out of the vbpc_lvt stack, half the vbpc sink to keep the channel under 0.9 mW} 60 2120 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 420 2080 0 0 {name=M24 L=2 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 440 2050 2 0 {name=l220 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 440 2110 2 0 {name=l221 sig_type=std_logic lab=pl}
+C {devices/lab_pin.sym} 400 2080 0 0 {name=l222 sig_type=std_logic lab=vbpc_lvt}
+C {devices/lab_pin.sym} 440 2080 2 0 {name=l223 sig_type=std_logic lab=vdd}
+T {in triode, drops a vbp unit's Vdsat plus 60 to 100 mV; at 0.42 um wide it follows that Vdsat over temperature better than a wider device} 480 2120 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 840 2080 0 0 {name=M25 L=0.5 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 860 2050 2 0 {name=l224 sig_type=std_logic lab=pl}
+C {devices/lab_pin.sym} 860 2110 2 0 {name=l225 sig_type=std_logic lab=vbpc_lvt}
+C {devices/lab_pin.sym} 820 2080 0 0 {name=l226 sig_type=std_logic lab=vbpc_lvt}
+C {devices/lab_pin.sym} 860 2080 2 0 {name=l227 sig_type=std_logic lab=vdd}
+T {density and well bias of the gain-stage cascodes, which copy the drop of M24 onto their sources} 900 2120 0 0 0.15 0.15 {}

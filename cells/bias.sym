@@ -8,9 +8,9 @@ V {}
 S {}
 E {}
 L 4 -100 -20 100 -20 {}
-L 4 100 -20 100 320 {}
-L 4 100 320 -100 320 {}
-L 4 -100 320 -100 -20 {}
+L 4 100 -20 100 360 {}
+L 4 100 360 -100 360 {}
+L 4 -100 360 -100 -20 {}
 L 7 -120 0 -100 0 {}
 B 5 -122.5 -2.5 -117.5 2.5 {name=iref dir=inout}
 T {iref} -95 -8 0 0 0.2 0.2 {}
@@ -27,13 +27,16 @@ L 7 -120 160 -100 160 {}
 B 5 -122.5 157.5 -117.5 162.5 {name=vbpc dir=inout}
 T {vbpc} -95 152 0 0 0.2 0.2 {}
 L 7 -120 200 -100 200 {}
-B 5 -122.5 197.5 -117.5 202.5 {name=vref dir=inout}
-T {vref} -95 192 0 0 0.2 0.2 {}
+B 5 -122.5 197.5 -117.5 202.5 {name=vbpc_lvt dir=inout}
+T {vbpc_lvt} -95 192 0 0 0.2 0.2 {}
 L 7 -120 240 -100 240 {}
-B 5 -122.5 237.5 -117.5 242.5 {name=vdd dir=inout}
-T {vdd} -95 232 0 0 0.2 0.2 {}
+B 5 -122.5 237.5 -117.5 242.5 {name=vref dir=inout}
+T {vref} -95 232 0 0 0.2 0.2 {}
 L 7 -120 280 -100 280 {}
-B 5 -122.5 277.5 -117.5 282.5 {name=vss dir=inout}
-T {vss} -95 272 0 0 0.2 0.2 {}
+B 5 -122.5 277.5 -117.5 282.5 {name=vdd dir=inout}
+T {vdd} -95 272 0 0 0.2 0.2 {}
+L 7 -120 320 -100 320 {}
+B 5 -122.5 317.5 -117.5 322.5 {name=vss dir=inout}
+T {vss} -95 312 0 0 0.2 0.2 {}
 T {@symname} -100 -45 0 0 0.25 0.25 {}
-T {@name} -100 325 0 0 0.2 0.2 {}
+T {@name} -100 365 0 0 0.2 0.2 {}

@@ -10,6 +10,7 @@ C {devices/iopin.sym} -300 -120 0 0 {name=p3 lab=out}
 C {devices/iopin.sym} -300 -80 0 0 {name=p4 lab=vref}
 C {devices/iopin.sym} -300 -40 0 0 {name=p5 lab=vbn}
 C {devices/iopin.sym} -300 0 0 0 {name=p6 lab=vbp}
+C {devices/iopin.sym} -300 120 0 0 {name=p9 lab=vbpc_lvt}
 C {devices/iopin.sym} -300 40 0 0 {name=p7 lab=vdd}
 C {devices/iopin.sym} -300 80 0 0 {name=p8 lab=vss}
 T {gain_stage.sch  folded-cascode OTA, gain 2.04} -300 -330 0 0 0.2 0.2 {}
@@ -86,9 +87,9 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 1220 -30 0 0 {name=l13 sig_type=std_logic lab=f1}
 C {devices/lab_pin.sym} 1220 30 0 0 {name=l14 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1180 0 0 0 {name=l15 sig_type=std_logic lab=g}
+C {devices/lab_pin.sym} 1180 0 0 0 {name=l15 sig_type=std_logic lab=gb}
 C {devices/lab_pin.sym} 1220 0 0 0 {name=l16 sig_type=std_logic lab=vss}
-T {folding sink, 24 um2 against its share of the offset; W/L 6 keeps Vdsat near 0.1 V, so the output can rest at 0.27 V at ss_cold_low} 1250 40 0 0 0.15 0.15 {}
+T {folding sink, 24 um2 against its share of the offset; W/L 6 keeps Vdsat near 0.1 V, so the output can rest down to 0.25 V at ss_cold_low} 1250 40 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1600 0 0 0 {name=M4
 L=2
 W=12
@@ -105,7 +106,7 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 1620 -30 0 0 {name=l17 sig_type=std_logic lab=f2}
 C {devices/lab_pin.sym} 1620 30 0 0 {name=l18 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1580 0 0 0 {name=l19 sig_type=std_logic lab=g}
+C {devices/lab_pin.sym} 1580 0 0 0 {name=l19 sig_type=std_logic lab=gb}
 C {devices/lab_pin.sym} 1620 0 0 0 {name=l20 sig_type=std_logic lab=vss}
 T {matches M3} 1650 40 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2000 0 0 0 {name=M5
@@ -122,11 +123,11 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 2020 -30 0 0 {name=l21 sig_type=std_logic lab=g}
+C {devices/lab_pin.sym} 2020 -30 0 0 {name=l21 sig_type=std_logic lab=gb}
 C {devices/lab_pin.sym} 2020 30 0 0 {name=l22 sig_type=std_logic lab=f1}
 C {devices/lab_pin.sym} 1980 0 0 0 {name=l23 sig_type=std_logic lab=g}
 C {devices/lab_pin.sym} 2020 0 0 0 {name=l24 sig_type=std_logic lab=vss}
-T {lvt cascode, gate on g sets the sink drains} 2050 40 0 0 0.15 0.15 {}
+T {lvt cascode, gate on g above the sink gates on gb, so the sinks sit 60 mV or more past Vdsat} 2050 40 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2400 0 0 0 {name=M6
 L=1
 W=10
@@ -186,8 +187,8 @@ C {devices/lab_pin.sym} 20 350 0 0 {name=l36 sig_type=std_logic lab=vdd}
 T {matches M7} 50 390 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 350 0 0 {name=M9
 L=0.5
-W=10
-nf=1
+W=40
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -200,13 +201,13 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 420 380 0 0 {name=l37 sig_type=std_logic lab=g}
 C {devices/lab_pin.sym} 420 320 0 0 {name=l38 sig_type=std_logic lab=t1}
-C {devices/lab_pin.sym} 380 350 0 0 {name=l39 sig_type=std_logic lab=vbp}
+C {devices/lab_pin.sym} 380 350 0 0 {name=l39 sig_type=std_logic lab=vbpc_lvt}
 C {devices/lab_pin.sym} 420 350 0 0 {name=l40 sig_type=std_logic lab=vdd}
-T {lvt cascode on vbp, leaves 0.3 V on M7} 450 390 0 0 0.15 0.15 {}
+T {lvt cascode on vbpc_lvt, which holds M7 60 mV or more past Vdsat; 40 um in two fingers keeps its own Vdsat under 0.09 V at the top of the output} 450 390 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 350 0 0 {name=M10
 L=0.5
-W=10
-nf=1
+W=40
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -219,7 +220,7 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 820 380 0 0 {name=l41 sig_type=std_logic lab=out}
 C {devices/lab_pin.sym} 820 320 0 0 {name=l42 sig_type=std_logic lab=t2}
-C {devices/lab_pin.sym} 780 350 0 0 {name=l43 sig_type=std_logic lab=vbp}
+C {devices/lab_pin.sym} 780 350 0 0 {name=l43 sig_type=std_logic lab=vbpc_lvt}
 C {devices/lab_pin.sym} 820 350 0 0 {name=l44 sig_type=std_logic lab=vdd}
 T {matches M9} 850 390 0 0 0.15 0.15 {}
 C {sky130_fd_pr/res_high_po.sym} 0 1050 0 0 {name=R2[35:0]
@@ -252,3 +253,14 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 1050 0 0 {name=C1 model=cap_mim_m3_1 W=10
 C {devices/lab_pin.sym} 1200 1020 0 0 {name=l208 sig_type=std_logic lab=x}
 C {devices/lab_pin.sym} 1200 1080 0 0 {name=l209 sig_type=std_logic lab=vref}
 T {below C2 by the capacitance of the gate of M2 and of R1} 1250 1090 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po.sym} 1600 1050 0 0 {name=R3
+W=0.35
+L=15
+model=res_high_po
+spiceprefix=X
+mult=1
+}
+C {devices/lab_pin.sym} 1600 1020 0 0 {name=l210 sig_type=std_logic lab=g}
+C {devices/lab_pin.sym} 1600 1080 0 0 {name=l211 sig_type=std_logic lab=gb}
+C {devices/lab_pin.sym} 1580 1050 0 0 {name=l212 sig_type=std_logic lab=vss}
+T {R3, 15 um (14 kohm): the 5 uA of M9 lifts the cascode gates about 65 mV above the sink gates; with one gate node the sinks kept only 11 mV at ff_hot} 1650 1090 0 0 0.15 0.15 {}

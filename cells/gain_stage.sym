@@ -8,9 +8,9 @@ V {}
 S {}
 E {}
 L 4 -80 -20 80 -20 {}
-L 4 80 -20 80 320 {}
-L 4 80 320 -80 320 {}
-L 4 -80 320 -80 -20 {}
+L 4 80 -20 80 360 {}
+L 4 80 360 -80 360 {}
+L 4 -80 360 -80 -20 {}
 T {@symname} -70 -45 0 0 0.25 0.25 {}
 T {@name} 60 -45 0 0 0.2 0.2 {}
 L 4 -100 0 -80 0 {}
@@ -32,8 +32,11 @@ L 4 -100 200 -80 200 {}
 B 5 -102.5 197.5 -97.5 202.5 {name=vbp dir=inout}
 T {vbp} -75 193 0 0 0.2 0.2 {}
 L 4 -100 240 -80 240 {}
-B 5 -102.5 237.5 -97.5 242.5 {name=vdd dir=inout}
-T {vdd} -75 233 0 0 0.2 0.2 {}
+B 5 -102.5 237.5 -97.5 242.5 {name=vbpc_lvt dir=inout}
+T {vbpc_lvt} -75 233 0 0 0.2 0.2 {}
 L 4 -100 280 -80 280 {}
-B 5 -102.5 277.5 -97.5 282.5 {name=vss dir=inout}
-T {vss} -75 273 0 0 0.2 0.2 {}
+B 5 -102.5 277.5 -97.5 282.5 {name=vdd dir=inout}
+T {vdd} -75 273 0 0 0.2 0.2 {}
+L 4 -100 320 -80 320 {}
+B 5 -102.5 317.5 -97.5 322.5 {name=vss dir=inout}
+T {vss} -75 313 0 0 0.2 0.2 {}

@@ -21,10 +21,10 @@ cw_node node vss 2f
 * RC section: gm-C integrator and its gain stage
 * -----------------------------------------------------------------------------
 * Idle groups float at the node's own level, so their park switches stay off.
-.subckt rc_section in node out s0 s1 s2 s3 vref vbn vbp vdd vss
+.subckt rc_section in node out s0 s1 s2 s3 vref vbn vbp vbpc_lvt vdd vss
 xgm   in node node vbn vbp vdd vss gm_cell
 xbank node vss s0 s1 s2 s3 vss vss vss vss vref vss cap_bank
-xgain node out out vref vbn vbp vdd vss gain_stage
+xgain node out out vref vbn vbp vbpc_lvt vdd vss gain_stage
 
 * wire loads
 cw_node node vss 2f
@@ -40,7 +40,7 @@ cw_out  out  vss 10f
 * blank, because a parked group would load csa_out.
 * Every integrator group is on its node while rst is high, so a group that
 * a new code selects starts from the node's own level.
-.subckt shaper csa_out shaped c0 c1 c2 c3 rst blank vref vbn vbp vdd vss
+.subckt shaper csa_out shaped c0 c1 c2 c3 rst blank vref vbn vbp vbpc_lvt vdd vss
 
 * CR groups: on the node when selected, parked while rst or blank is high.
 * rst is taken directly as well, so the groups leave the node before the
@@ -59,10 +59,10 @@ xor2 c2 rst vss vss vdd vdd g2 sky130_fd_sc_hd__or2_1
 xor3 c3 rst vss vss vdd vdd g3 sky130_fd_sc_hd__or2_1
 
 xcr  csa_out n0    r0 r1 r2 r3 park park park park hold park vref vbn vbp vdd vss cr_section
-xrc1 n0 n1 s1      g0 g1 g2 g3 vref vbn vbp vdd vss rc_section
-xrc2 s1 n2 s2      g0 g1 g2 g3 vref vbn vbp vdd vss rc_section
-xrc3 s2 n3 s3      g0 g1 g2 g3 vref vbn vbp vdd vss rc_section
-xrc4 s3 n4 shaped  g0 g1 g2 g3 vref vbn vbp vdd vss rc_section
+xrc1 n0 n1 s1      g0 g1 g2 g3 vref vbn vbp vbpc_lvt vdd vss rc_section
+xrc2 s1 n2 s2      g0 g1 g2 g3 vref vbn vbp vbpc_lvt vdd vss rc_section
+xrc3 s2 n3 s3      g0 g1 g2 g3 vref vbn vbp vbpc_lvt vdd vss rc_section
+xrc4 s3 n4 shaped  g0 g1 g2 g3 vref vbn vbp vbpc_lvt vdd vss rc_section
 
 * wire loads of the code lines across the sections
 cw_g0 g0 vss 30f

@@ -12,28 +12,32 @@ emid  mid  0    vdd 0 0.5
 iref  0    iref 10u
 rref  iref 0    10meg
 
-xbias iref vbn vbp vbnc vbpc vref vdd 0 bias
+xbias iref vbn vbp vbnc vbpc vbpc_lvt vref vdd 0 bias
 
 * -----------------------------------------------------------------------------
 * unit loads, drains held at mid-supply
 * -----------------------------------------------------------------------------
-xun   dn   vbn  0    0   sky130_fd_pr__nfet_01v8 L=4 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-vln   mid  dn   0
-xup   dp   vbp  vdd  vdd sky130_fd_pr__pfet_01v8 L=4 W=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-vlp   dp   mid  0
-xunb  nb   vbn  0    0   sky130_fd_pr__nfet_01v8 L=4 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xunc  dnc  vbnc nb   0   sky130_fd_pr__nfet_01v8 L=1 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-vlnc  mid  dnc  0
-xupb  pb   vbp  vdd  vdd sky130_fd_pr__pfet_01v8 L=4 W=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xupc  dpc  vbpc pb   vdd sky130_fd_pr__pfet_01v8 L=1 W=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-vlpc  dpc  mid  0
+xun   dn   vbn      0    0   sky130_fd_pr__nfet_01v8 L=4 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+vln   mid  dn       0
+xup   dp   vbp      vdd  vdd sky130_fd_pr__pfet_01v8 L=4 W=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+vlp   dp   mid      0
+xunb  nb   vbn      0    0   sky130_fd_pr__nfet_01v8 L=4 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xunc  dnc  vbnc     nb   0   sky130_fd_pr__nfet_01v8 L=1 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+vlnc  mid  dnc      0
+xupb  pb   vbp      vdd  vdd sky130_fd_pr__pfet_01v8 L=4 W=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xupc  dpc  vbpc     pb   vdd sky130_fd_pr__pfet_01v8 L=1 W=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+vlpc  dpc  mid      0
+xupl  pl   vbp      vdd  vdd sky130_fd_pr__pfet_01v8 L=8 W=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xucl  dpl  vbpc_lvt pl   vdd sky130_fd_pr__pfet_01v8_lvt L=0.5 W=40 nf=2 ad=5.8 as=11.6 pd=40.58 ps=81.16
+vlpl  dpl  mid      0
 
 * gate load of the channel's mirrors and the shaper's vref inputs
-cvbn  vbn  0    3p
-cvbp  vbp  vdd  3p
-cvbnc vbnc 0    1p
-cvbpc vbpc vdd  1p
-cvref vref 0    1p
+cvbn      vbn      0    3p
+cvbp      vbp      vdd  3p
+cvbnc     vbnc     0    1p
+cvbpc     vbpc     vdd  1p
+cvbpc_lvt vbpc_lvt vdd  1.5p
+cvref     vref     0    1p
 
 * -----------------------------------------------------------------------------
 * vref probes: current injection for impedance, series source for Tian's method
@@ -45,16 +49,16 @@ vinj  xbias.vfb vref    dc 0 ac 0
 
 .control
 set wr_singlescale
-save time i(vln) i(vlp) i(vlnc) i(vlpc) i(vdd) v(vref) v(iref) i(vinj)
+save time i(vln) i(vlp) i(vlnc) i(vlpc) i(vlpl) i(vdd) v(vref) v(iref) i(vinj)
 
 * start-up from the supply ramp
 tran 10n 40u 0 50n uic
 let n     = length(time)
 let idx   = vector(n)
-let final = vector(5)
-let last  = vector(5)
+let final = vector(6)
+let last  = vector(6)
 let k = 0
-foreach sig i(vln) i(vlp) i(vlnc) i(vlpc) v(vref)
+foreach sig i(vln) i(vlp) i(vlnc) i(vlpc) v(vref) i(vlpl)
   let s = $sig
   let f = s[n-1]
   let bad = abs(s - f) gt 0.05 * abs(f)
@@ -70,7 +74,7 @@ if worst ge n - 1
 end
 
 let ivdd  = -i(vdd)
-let icell = ivdd[n-1] - final[1] - final[3]
+let icell = ivdd[n-1] - final[1] - final[3] - final[5]
 let viref = v(iref)
 let iin   = 10e-6 - viref[n-1] / 10e6
 let itot  = (icell + iin) * 1e6
@@ -80,10 +84,12 @@ let ivbp  = final[1] * 1e6
 let ivbnc = final[2] * 1e6
 let ivbpc = final[3] * 1e6
 let vrefv = final[4]
+let ivbpl = final[5] * 1e6
 echo i_vbn_ua   = $&ivbn
 echo i_vbp_ua   = $&ivbp
 echo i_vbnc_ua  = $&ivbnc
 echo i_vbpc_ua  = $&ivbpc
+echo i_vbpc_lvt_ua = $&ivbpl
 echo vref       = $&vrefv
 echo i_total_ua = $&itot
 echo settle_us  = $&settle

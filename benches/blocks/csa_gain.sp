@@ -16,7 +16,7 @@ vss     vss    0    0
 iref    vss    irn  10u
 rref    irn    vss  10meg
 viref   irn    ir   0
-xbias   ir vbn vbp vbnc vbpc vref vdd vss bias
+xbias   ir vbn vbp vbnc vbpc vbpc_lvt vref vdd vss bias
 
 vgin    gsrc   0    0.55
 lgin    gsrc   gin  1e9

@@ -24,7 +24,7 @@ vddl    vddl   0    0
 iref    vss    irn  10u
 rref    irn    vss  10meg
 viref   irn    ir   0
-xbias   ir vbn vbp vbnc vbpc vref vdd vss bias
+xbias   ir vbn vbp vbnc vbpc vbpc_lvt vref vdd vss bias
 
 .param vtpl=0.1 vtph=0.9
 vtph    vtph   0    {vtph}
@@ -84,7 +84,7 @@ vcrb    crb    0    0
 iref    vss    irn  10u
 rref    irn    vss  10meg
 viref   irn    ir   0
-xbias   ir vbn vbp vbnc vbpc vref vdd vss bias
+xbias   ir vbn vbp vbnc vbpc vbpc_lvt vref vdd vss bias
 csens   in     vss  0.3p
 ileak   in     vss  10p
 xcsa    in fb b a tpn rstg vbn vbp vbnc vbpc vdd vss csa

@@ -11,7 +11,7 @@ vdd   vdd  0    {vdd}
 vddf  vddf 0    {vdd}
 iref  0    iref 10u
 rref  iref 0    10meg
-xbias iref vbn vbp vbnc vbpc vref vdd 0 bias
+xbias iref vbn vbp vbnc vbpc vbpc_lvt vref vdd 0 bias
 
 * -----------------------------------------------------------------------------
 * last gain stage as source, 1 kohm output resistance; 2 pF receiver

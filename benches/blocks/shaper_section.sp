@@ -19,7 +19,7 @@ btemp    temp_c 0 v=temper
 
 iref     0     iref  10u
 rref     iref  0     10meg
-xbias    iref vbn vbp vbnc vbpc vref vdd 0 bias
+xbias    iref vbn vbp vbnc vbpc vbpc_lvt vref vdd 0 bias
 
 * -----------------------------------------------------------------------------
 * code and blank drivers
@@ -57,11 +57,11 @@ rstep  step sec_in 10k
 
 xgm1   sec_in node1 node1 vbn vbp vdds 0 gm_cell
 xcb1   node1 0 high low low low low low low low vref 0 cap_bank
-xgs1   node1 out1 out1 vref vbn vbp vddt 0 gain_stage
+xgs1   node1 out1 out1 vref vbn vbp vbpc_lvt vddt 0 gain_stage
 
 xgm15  sec_in node15 node15 vbn vbp vdd 0 gm_cell
 xcb15  node15 0 high high high high low low low low vref 0 cap_bank
-xgs15  node15 out15 out15 vref vbn vbp vdd 0 gain_stage
+xgs15  node15 out15 out15 vref vbn vbp vbpc_lvt vdd 0 gain_stage
 
 * -----------------------------------------------------------------------------
 * cap_bank small signal: unit, node parasitic, switch time constant
@@ -77,7 +77,7 @@ xcbac15 cb15 0 high high high high low low low low vref 0 cap_bank
 * gain_stage loop broken at fb, loaded by a gm_cell input and 20 fF wiring
 * -----------------------------------------------------------------------------
 vgs_in  gs_in vref 0.05
-xgs     gs_in gs_fb gs_out vref vbn vbp vdda 0 gain_stage
+xgs     gs_in gs_fb gs_out vref vbn vbp vbpc_lvt vdda 0 gain_stage
 vinj    gs_fb gs_out 0 ac 0
 iinj    0 gs_fb 0 ac 0
 xload   gs_out load_n load_n vbn vbp vdd 0 gm_cell
@@ -86,20 +86,20 @@ cwire   gs_out 0 20f
 
 * same loop into the output follower, 140 fF input and 10 fF wiring
 vgsf_in gsf_in vref 0.05
-xgsf    gsf_in gsf_fb gsf_out vref vbn vbp vdd 0 gain_stage
+xgsf    gsf_in gsf_fb gsf_out vref vbn vbp vbpc_lvt vdd 0 gain_stage
 vinjf   gsf_fb gsf_out 0 ac 0
 iinjf   0 gsf_fb 0 ac 0
 cfol    gsf_out 0 150f
 
 * closed loop into a gm_cell input, 20 mV step at 200 ns
 vgs_cl   gs_clin vref pwl(0 0 200n 0 200.1n 0.02)
-xgs_cl   gs_clin gs_clo gs_clo vref vbn vbp vdd 0 gain_stage
+xgs_cl   gs_clin gs_clo gs_clo vref vbn vbp vbpc_lvt vdd 0 gain_stage
 xload_cl gs_clo load_cln load_cln vbn vbp vdd 0 gm_cell
 cload_cl load_cln 0 1p
 cwire_cl gs_clo 0 20f
 
 * closed-loop offset with the input at vref
-xgs_off vref gs_offo gs_offo vref vbn vbp vdd 0 gain_stage
+xgs_off vref gs_offo gs_offo vref vbn vbp vbpc_lvt vdd 0 gain_stage
 
 .control
 set noaskquit
