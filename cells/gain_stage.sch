@@ -225,7 +225,7 @@ C {devices/lab_pin.sym} 820 350 0 0 {name=l44 sig_type=std_logic lab=vdd}
 T {matches M9} 850 390 0 0 0.15 0.15 {}
 C {sky130_fd_pr/res_high_po.sym} 0 1050 0 0 {name=R2[35:0]
 W=0.35
-L=48.17
+L=47.97
 model=res_high_po
 spiceprefix=X
 mult=1
@@ -233,7 +233,7 @@ mult=1
 C {devices/lab_pin.sym} 0 1020 0 0 {name=l200 sig_type=std_logic lab=fb,r2[34:0]}
 C {devices/lab_pin.sym} 0 1080 0 0 {name=l201 sig_type=std_logic lab=r2[34:0],x}
 C {devices/lab_pin.sym} -20 1050 0 0 {name=l202 sig_type=std_logic lab=vss}
-T {R2, 36 x 48.17 um (1.61 Mohm): with R1 sets the gain 2.02, and four stages of 16.7 centre the charge gain between the highest crossing and the lowest. 36 segments keep its parasitic spread along the feedback path} 50 1090 0 0 0.15 0.15 {}
+T {R2, 36 x 47.97 um (1.60 Mohm): with R1 sets the gain 2.02, and four stages of 16.5 centre the charge gain between the highest crossing and the lowest. 36 segments keep its parasitic spread along the feedback path} 50 1090 0 0 0.15 0.15 {}
 C {sky130_fd_pr/res_high_po.sym} 400 1050 0 0 {name=R1[35:0]
 W=0.35
 L=47.19
@@ -249,7 +249,7 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 800 1050 0 0 {name=C2 model=cap_mim_m3_1 W=12 
 C {devices/lab_pin.sym} 800 1020 0 0 {name=l206 sig_type=std_logic lab=fb}
 C {devices/lab_pin.sym} 800 1080 0 0 {name=l207 sig_type=std_logic lab=x}
 T {0.3 pF; C2 and C1 follow the ratio of R2 to R1, so the gain stays flat to 1 MHz} 850 1090 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 1050 0 0 {name=C1 model=cap_mim_m3_1 W=10.60 L=10.60 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 1050 0 0 {name=C1 model=cap_mim_m3_1 W=10.57 L=10.57 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1200 1020 0 0 {name=l208 sig_type=std_logic lab=x}
 C {devices/lab_pin.sym} 1200 1080 0 0 {name=l209 sig_type=std_logic lab=vref}
 T {below C2 by the capacitance of the gate of M2 and of R1} 1250 1090 0 0 0.15 0.15 {}
