@@ -913,3 +913,166 @@ The 3 x 3 um group is the design. With it the code-1 peaking time is
 0.489 us at tt, 0.3766 us at ss_cold_low (was 0.366), 0.3746 us at
 tt_cold_low and 0.6429 us at ff_hot_high (was 0.625002) (``signoff sim``,
 peaking, extracted csa).
+
+17 Gain stages' top
+===================
+
+At ff_hot_low ``vref`` rests at 0.713 V and the fourth gain stage peaks
+near 1.13 V for a 9000 e- charge, 0.49 V below the supply. The stage's
+PMOS cascodes M9 and M10 had their gates on ``vbp``, the gate of the
+current sources M7 and M8 below them. Those sources are normal-Vt devices
+at L 8 and need a Vsg of 1.19 V there, while the lvt cascodes need 0.44 V,
+so the sources were given 0.76 V against a Vdsat of 0.22 V and the cascode
+sources rested at 0.87 V. M10 was in triode at every peak of the stack
+bench at ff_hot_low, and at the peaks of ff_hot, tt_cold_low and
+ff_hot_high as well.
+
+The stack bench now prints the worst saturation margin, |Vds| - Vdsat, of
+the eleven devices of each gain stage at the fifth peak, each stage read
+where its own output peaks (``gain_stage_margin_mv``, the stage and the
+device). It also showed that the folding sinks M3 and M4 sat only 11 to
+35 mV past Vdsat at every corner. Their gates and those of the NMOS
+cascodes M5 and M6 shared one node, so the sinks kept only the difference
+between a normal and an lvt threshold.
+
+The existing ``vbpc`` line does not suit the gain stages. It is the gate of
+the csa's normal-Vt cascodes and sits at 0.12 V at ff_hot_low and 0.07 V at
+ss_cold, so an lvt cascode on it would hold its source near 0.56 V, below
+the output's rest. A normal-Vt cascode short enough for the output node
+would leave M8 about 0.4 V at ff_hot_low by hand estimate, which tops the
+output out below its peak.
+
+17.1 Attempt on vbn
+-------------------
+
+The NMOS cascodes were first put on ``vbn``, which gave the sinks 55 to
+64 mV. The outputs then coupled through the gate-drain capacitance of M6
+into ``vbn``, which the csa's sinks share: ``csa_out`` rang by 7 mV at
+about 1 MHz after each step, and the gain rose by 6.1 % at tt (267.0
+against 251.7 mV/fC, ``signoff sim``, gain, tt, extracted csa). Not kept.
+
+17.2 Fix
+--------
+
+``bias`` has a new line, ``vbpc_lvt``, for the gain stages' cascodes. M23
+sinks 0.45 uA from ``vbn`` through M24, an lvt device 0.42/2 um in triode
+with its gate on the line, and M25, an lvt diode at the density of the
+cascodes with its well on the supply. The cascodes copy the drop across M24
+onto their sources, and the narrow device follows the Vdsat of a ``vbp``
+unit over temperature, so M7 and M8 keep 60 to 110 mV in every corner. The
+line costs no power that the power bench can see, because M7 and M8 now
+run at a lower Vsd. The following table gives the changed devices.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Size (um)
+     - Reason
+   * - ``bias`` M23
+     - nfet 1/8
+     - 0.45 uA, half the ``vbpc`` sink, to keep the channel under 0.9 mW
+   * - ``bias`` M24
+     - lvt pfet 0.42/2
+     - drop of a ``vbp`` unit's Vdsat plus 60 to 100 mV
+   * - ``bias`` M25
+     - lvt pfet 4/0.5
+     - density and well bias of M9 and M10
+   * - M9, M10
+     - lvt pfet 40/0.5, two fingers
+     - Vdsat of 0.08 V at the top of the output at ff_hot_low
+   * - R3
+     - high-po 0.35/15 (14 kohm)
+     - M9's current lifts the gates of M5 and M6 about 65 mV above those
+       of M3 and M4 (node ``gb``)
+   * - R2
+     - 36 x 47.97
+     - gain re-centred, was 48.17
+   * - C1
+     - 10.57 x 10.57
+     - follows R2, was 10.60
+
+R3 costs no current and keeps ``vbn`` free of the outputs. With the sinks
+further into saturation the output can rest down to 0.25 V at ss_cold_low
+(about 0.23 V before). The higher loop gain of the stages raised the gain
+by 0.86 % at tt, and R2 and C1 bring it back.
+
+17.3 Results
+------------
+
+The following table gives the worst margin of the gain-stage devices at the
+fifth peak, before and after the fix (``signoff sim``, stack, extracted
+csa). Before the fix the figures were read with the same printout on the
+cells as they had landed.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Before (mV)
+     - After (mV)
+   * - tt
+     - 21.4 (M3)
+     - 82.5 (M8)
+   * - ss_cold
+     - 28.0 (M4)
+     - 63.3 (M7)
+   * - ff_hot
+     - -50.9 (M10)
+     - 67.4 (M3)
+   * - ss_cold_low
+     - 27.6 (M4)
+     - 62.1 (M8)
+   * - ff_hot_low
+     - -370.8 (M10)
+     - 67.2 (M3)
+   * - tt_cold_low
+     - -15.3 (M10)
+     - 64.5 (M8)
+   * - ff_hot_high
+     - -20.2 (M10)
+     - 86.1 (M3)
+
+At ff_hot_low M10 now has 97 mV and M8 86 mV at the fourth stage's peak.
+The following table gives the charge gain at code 2 before and after
+(``signoff sim``, gain, extracted csa).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Before (mV/fC)
+     - After (mV/fC)
+   * - tt
+     - 251.68
+     - 251.55
+   * - ss_cold
+     - 214.56
+     - 214.19
+   * - ff_hot
+     - 275.27
+     - 275.64
+   * - ss_cold_low
+     - 288.15
+     - 287.65
+   * - ff_hot_low
+     - 268.19
+     - 268.18
+   * - tt_cold_low
+     - 291.59
+     - 290.69
+   * - ff_hot_high
+     - 201.86
+     - 202.27
+
+The span over the corners fell from 1.445 to 1.437. The INL is 0.181 % at
+ff_hot_low (0.264 % before) and 0.181 % at ss_cold_low (0.189 %), and over
+five mismatch samples 0.158 to 0.456 % at ff_hot_low and 0.172 to 0.277 %
+at ss_cold_low (``signoff sim``, linearity, extracted csa). The row
+``inl_mismatch`` now holds both corners. The shaper's loops have 67.2 to
+68.4 deg over the seven corners (66.1 deg at ss_cold_low before,
+``signoff sim``, stability, extracted csa). The power is 0.8974 mW at
+ff_hot, as before, and 0.8965 mW at ff_hot_high (``signoff sim``, power).
+The code-1 peaking time moved by less than 0.004 us: 0.3759 us at
+ss_cold_low, 0.3740 us at tt_cold_low and 0.6395 us at ff_hot_high
+(``signoff sim``, peaking, extracted csa).
