@@ -959,7 +959,7 @@ sinks 0.45 uA from ``vbn`` through M24, an lvt device 0.42/2 um in triode
 with its gate on the line, and M25, an lvt diode at the density of the
 cascodes with its well on the supply. The cascodes copy the drop across M24
 onto their sources, and the narrow device follows the Vdsat of a ``vbp``
-unit over temperature, so M7 and M8 keep 60 to 110 mV in every corner. The
+unit over temperature, so M7 and M8 keep 62 to 121 mV at every corner. The
 line costs no power that the power bench can see, because M7 and M8 now
 run at a lower Vsd. The following table gives the changed devices.
 
