@@ -997,7 +997,8 @@ run at a lower Vsd. The following table gives the changed devices.
 R3 costs no current and keeps ``vbn`` free of the outputs. With the sinks
 further into saturation the output can rest down to 0.25 V at ss_cold_low
 (about 0.23 V before). The higher loop gain of the stages raised the gain
-by 0.86 % at tt, and R2 and C1 bring it back.
+by 0.86 % at tt, and R2 and C1 bring it back (on Cf of 9.95 fF; section
+18 gives the values with the larger Cf).
 
 17.3 Results
 ------------
@@ -1186,9 +1187,18 @@ C1 had been scaled as if all of it did. One gain stage alone at tt (a
 scratch AC deck, not kept) gave +0.7 % at 1 MHz against 10 kHz with C1 of
 11.67 um, where the landed stage gave -0.7 %; four stages then lifted the
 code-1 band by about 5 %. 11.48 um gives -0.7 % again, and attempt 5
-scales it with R2. Attempt 5 is the design: 3.2 % to spare at the bottom
-and 3.1 % at the top, with the test-pulse trim redone (pin step 0.4909 V,
-``make trim``, error -0.08 %).
+scales it with R2. Attempt 5 gave 3.2 % to spare at the bottom and 3.1 %
+at the top, with the test-pulse trim redone (pin step 0.4909 V, ``make
+trim``, error -0.08 %).
+
+The cascode bias of section 17 raised the stages' gain by 0.4 % on the
+smaller Cf. Attempt 6, the design, carries the same correction to attempt
+5: R2 56.32 um and C1 11.53 um. One stage alone at tt (the scratch AC
+deck) then gives -0.6 % at 1 MHz against 10 kHz, the shape of the landed
+stage. The lowest gain is 207.0 mV/fC (peaking, code 1, ff_hot_high) and
+the highest 289.5 mV/fC (channel, code 15, tt_cold_low), 3.5 % inside each
+limit (``signoff sim``, extracted csa), with the pin step at 0.4908 V
+(``make trim``, error -0.10 %).
 
 The larger Cf raises the ENC, because the shaper's noise, referred to the
 input, grows with Cf: 125.4 e- at tt and 113.6 to 140.9 e- over the seven
