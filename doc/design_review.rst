@@ -23,8 +23,7 @@ ff_hot_high, ``signoff/csa.toml`` for the drawn amplifier). Figures given
 for R22 and later are from one such run of this revision (``.ci/run`` in a
 clean clone), with every block on its schematic except the csa, which is
 extracted from its layout; figures of earlier rows are from the run of
-their own revision. Rows R23, R24 and R30 are open: their fixes are not
-built in this revision.
+their own revision.
 
 2 Review table
 ==============
@@ -281,11 +280,11 @@ in the revised plan.
      - binding rows fail once measured right
      - One source, ``charge`` in ``benches/stimulus.sp``, of area exactly
        Q, in every bench. The test-pulse trim was redone (pin step 0.4429
-       to 0.4661 V) and the gain re-centred with the gain stages' R2 (49.23
-       to 48.17 um). Every gain that the gain, peaking and channel benches
-       read at codes 1, 2 and 15 lies within 201.3 mV/fC (code 1,
-       ff_hot_high) and 297.5 mV/fC (code 15, tt_cold_low) over the seven
-       corners.
+       to 0.4661 V, and 0.4908 V with the Cf of R23) and the gain
+       re-centred with the gain stages' R2. Every gain that the gain,
+       peaking and channel benches read at codes 1, 2 and 15 lies within
+       207.0 mV/fC (code 1, ff_hot_high) and 289.5 mV/fC (code 15,
+       tt_cold_low) over the seven corners.
      - ``tests/charge.test`` (the source into a 1 pF capacitor, Q/C within
        0.5 %; the old trapezoid fails it); ``gain``, ``peaking``,
        ``channel`` and ``testpulse`` in ``channel`` and ``crossings``
@@ -294,28 +293,39 @@ in the revised plan.
        the window's 1.5, so the best centring leaves about 1 % at each end;
        most of the spread is Cf's 3 x 3 um MIM units.
      - margin
-     - Open. Planned: Cf and Ctest of larger units in series strings,
-       redrawn, and the gain centred with 2 % at each end. In this revision
-       the span is 1.478 and the margins 0.7 % and 0.8 %.
-     - ``gain`` and ``channel`` in both configurations
+     - Cf and Ctest of 5 x 5 um units (+15.7 and -14.3 % over the cap
+       corners, against +18.3 and -16.3 % for 3 x 3 um) in strings of four,
+       redrawn with a common centroid and a dummy ring, every middle node
+       holding one bottom plate. Cf is 13.3 fF. The gain stages are 2.20
+       and the gain is centred between the highest crossing and the
+       lowest: 207.0 to 289.5 mV/fC, 3.5 % inside each limit (design
+       notes, section 18).
+     - ``gain``, ``peaking`` and ``channel`` in both configurations
    * - R24
      - At ff_hot_low each gain stage's PMOS output cascode is in triode at
        the 9000 e- peak, because its gate shares ``vbp`` with the source
        below it.
      - margin, binding row at risk
-     - Open. Planned: the cascodes get their own bias, and
-       ``inl_mismatch`` runs at ff_hot_low as well as ss_cold_low.
-     - ``linearity`` with mismatch samples
+     - The cascodes M9 and M10 (now 40/0.5) sit on a line of their own,
+       ``vbpc_lvt`` from ``bias``, and a resistor R3 lifts the NMOS
+       cascode gates above the sinks', which had only 11 to 35 mV of
+       margin. Every gain-stage device is at least 62 mV into saturation
+       at the fifth 9000 e- peak at every corner, printed by the stack
+       bench (design notes, section 17).
+     - ``stack`` (its printout of the margin); ``inl_mismatch`` with five
+       samples at ff_hot_low and ss_cold_low
    * - R25
      - The reset pedestal was 45.5 mV at ss_cold_low and 40.05 mV at ff_hot
        on the extracted csa, against the headroom budget's 40 mV, while
        the design notes gave 31.0 mV.
      - figure wrong, budget missed
      - The design notes (section 7) now carry the ``csa`` bench's
-       figures: 37.7 mV at tt, 34.7 at ss_cold, 39.7 at ff_hot, 47.9 at
-       ss_cold_low and 39.3 at ff_hot_low. The budget is still missed at
-       ss_cold_low; a minimum reset device brought it to 30.0 mV but cost
-       the reset-on loop its margin (design notes, section 14). Open.
+       figures. With Cf of 9.95 fF they were 37.7 mV at tt, 34.7 at
+       ss_cold, 39.7 at ff_hot, 47.9 at ss_cold_low and 39.3 at ff_hot_low,
+       missing the budget at ss_cold_low; a minimum reset device brought it
+       to 30.0 mV but cost the reset-on loop its margin (design notes,
+       section 14). The Cf of 13.3 fF of R23 brings it within 40 mV at
+       every corner: 28.1 to 34.1 mV (design notes, section 18).
      - ``csa`` in ``csa.toml``
    * - R26
      - The benches ran at more than the specified leakage:
@@ -325,7 +335,7 @@ in the revised plan.
      - rows not run at the specified condition
      - ``rshunt=1e15`` and ``gmin=1e-15`` in every deck. The ``csa`` bench
        prints the leakage current that it reads between steps, held by the
-       row ``csa_leakage`` (10 pA within 5 %): 9.983 to 10.309 pA over the
+       row ``csa_leakage`` (10 pA within 5 %): 9.988 to 10.320 pA over the
        five corners. The first reading, 10.56 pA at ff_hot, was the reset
        device's junction at ``in``; the device is now two 0.5 um fingers
        with ``in`` on the shared drain (design notes, section 14).
@@ -347,9 +357,10 @@ in the revised plan.
      - performance, stretch row at risk
      - Planned after the specification is built: the fold source's gate
        and the ``vbn`` line into the csa filtered below the shaper's band,
-       and the fold source degenerated. In this revision ENC is 99.4 to
-       125.8 e- over the seven corners, so the 130 e- stretch row is met by
-       3.2 % at ff_hot_low.
+       and the fold source degenerated. In this revision ENC is 113.8 to
+       141.3 e- over the seven corners: the Cf of R23 raised the shaper's
+       share, and the 130 e- stretch row is missed at ff_hot, ff_hot_low
+       and ff_hot_high.
      - ``noise`` at every corner, with a per-device breakdown to come in
        the design notes
    * - R29
@@ -357,19 +368,23 @@ in the revised plan.
        fastest code-1 peaking: tt, -20 C, 1.62 V, low passives gives both.
      - worst corner missing
      - ``tt_cold_low`` added to the locked crossings and to ``make``'s list
-       of crossings. It gives the highest gain of the seven corners (291.6
-       mV/fC at code 2, 297.5 mV/fC at code 15 in the channel bench) and a
-       code-1 peaking time of 0.3746 us, under the row's 0.375; that row
-       stays pending.
+       of crossings. It gives the highest gain of the seven corners (284.6
+       mV/fC at code 2, 289.5 mV/fC at code 15 in the channel bench). Its
+       code-1 peaking time is 0.3765 us in the peaking bench, and the
+       channel bench's code-1 charges there peak at 0.374 us, under the
+       row's 0.375; main_function stays pending there.
      - every row of ``crossings`` at ``tt_cold_low``
    * - R30
      - Five 9000 e- steps at code 15, each after the last pulse has
        returned, read -8.8 % at ff_hot_low: the leakage ramp over the
        130 us stack was not in the headroom budget.
      - binding row fails at a slower code
-     - Open. Planned: the row ``stacked_steps_code15``, a lower baseline
-       and a higher output top at 1.62 V.
-     - ``stacked_steps_code15`` in ``channel`` and ``crossings`` (not built)
+     - The row ``stacked_steps_code15``: five steps 45 us apart, because at
+       30 us the pulse reader refuses the last pulse's tail. With Cf of
+       13.3 fF (R23) the steps and the leakage ramp shrink by a quarter, so
+       the fifth step stays under the amplifier's top; the baseline and
+       the top are unchanged (design notes, section 18).
+     - ``stacked_steps_code15`` in ``channel`` and ``crossings``
    * - R31
      - Not every feedback loop's stability was shown in CI: the vref
        amplifier, the off-level shift loop and the gm_cell's buffered

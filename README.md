@@ -2,7 +2,7 @@
 
 hipeakshaper is one analog channel of an energy-resolving X-ray spectroscopy
 readout ASIC in SKY130. A charge-sensitive amplifier (CSA) integrates the
-charge of one photon from a 0.3 pF pixel on a 10 fF feedback capacitor, a
+charge of one photon from a 0.3 pF pixel on a 13.3 fF feedback capacitor, a
 programmable CR-RC4 gm-C shaper filters the step (peaking time code x 0.5 us,
 code 1 to 15), four gain stages bring the gain to 250 mV/fC, and a PMOS
 source follower drives a 2 pF charge receiver. The CSA is reset by one NMOS
@@ -61,31 +61,33 @@ range.
 
 | Row | Limit | tt | ss_cold | ff_hot | ss_cold_low | ff_hot_low | tt_cold_low | ff_hot_high | Status |
 |---|---|---|---|---|---|---|---|---|---|
-| Peaking time, code 1 (us) | 0.375 to 0.625 | 0.489 | 0.578 | 0.417 | 0.377 | 0.415 | 0.3746 | 0.643 | missed at tt_cold_low and ff_hot_high |
-| Peaking time, code 15 (us) | 5.625 to 9.375 | 7.20 | 8.64 | 5.88 | 5.34 | 5.86 | 5.40 | 9.54 | missed at ss_cold_low, tt_cold_low and ff_hot_high |
-| Gain at 1 us, code 2 (mV/fC) | 200 to 300 | 251.7 | 214.6 | 275.3 | 288.1 | 268.2 | 291.6 | 201.9 | met |
-| Gain, five samples at tt (mV/fC) | 200 to 300 | 251.5 to 252.6 | | | | | | | met |
-| Gain of the peaking bench, codes 1 / 15, 4500 e- (mV/fC) | 200 to 300 | 252.6 / 251.7 | 211.1 / 215.3 | 279.2 / 278.1 | 286.1 / 292.2 | 268.3 / 276.0 | 291.9 / 295.4 | 201.3 / 203.0 | within |
-| Gain of the channel bench, codes 1 / 15, 9000 e- (mV/fC) | 200 to 300 | 252.8 / 253.0 | 212.3 / 218.8 | 285.1 / 284.6 | 288.7 / 295.2 | 270.7 / 282.6 | 291.9 / 297.5 | 205.5 / 207.2 | within |
-| ENC at 1 us, .noise estimate (e- rms) | at most 200 | 110.8 | 99.4 | 124.8 | 100.9 | 125.8 | 102.3 | 121.0 | met |
-| Integral nonlinearity, 0 to 9000 e- (% FS) | under 1 | 0.07 | 0.24 | 0.67 | 0.19 | 0.26 | 0.04 | 0.65 | met |
-| INL, five samples at ss_cold_low (% FS) | under 1 | | | | 0.09 to 0.29 | | | | met |
-| Fifth of five stacked steps (%) | within 5 | -0.31 | -0.25 | -0.42 | -1.04 | -1.09 | -0.78 | -0.11 | met |
-| Test pulse against 9000 e-, typical trim (%) | 5 at tt, 10 elsewhere | -0.05 | +2.41 | -4.00 | -5.72 | -4.98 | -4.93 | +4.72 | met |
-| Test pulse, five samples (%) | within 10 | | +2.15 to +2.56 | -4.20 to -3.88 | | | | | met |
-| Power, including iref (mW) | at most 1.2 at tt | 0.800 | 0.703 | 0.897 | 0.704 | 0.732 | 0.704 | 0.897 | met |
-| Main function, misses | 0 | 0 | 0 | 0 | 5 | 0 | 5 | 5 | missed at three crossings, all peaking |
+| Peaking time, code 1 (us) | 0.375 to 0.625 | 0.491 | 0.582 | 0.418 | 0.379 | 0.415 | 0.3765 | 0.646 | missed at ff_hot_high |
+| Peaking time, code 15 (us) | 5.625 to 9.375 | 7.18 | 8.62 | 5.86 | 5.32 | 5.85 | 5.38 | 9.52 | missed at ss_cold_low, tt_cold_low and ff_hot_high |
+| Gain at 1 us, code 2 (mV/fC) | 200 to 300 | 252.9 | 221.0 | 268.5 | 281.5 | 261.7 | 284.6 | 207.7 | met |
+| Gain, five samples at tt (mV/fC) | 200 to 300 | 251.4 to 254.2 | | | | | | | met |
+| Gain of the peaking bench, codes 1 / 15, 4500 e- (mV/fC) | 200 to 300 | 253.8 / 252.1 | 217.5 / 220.3 | 272.2 / 271.2 | 279.6 / 284.7 | 262.3 / 269.3 | 285.0 / 287.8 | 207.0 / 208.2 | within |
+| Gain of the channel bench, codes 1 / 15, 9000 e- (mV/fC) | 200 to 300 | 254.1 / 253.2 | 218.5 / 223.3 | 277.7 / 277.0 | 281.8 / 287.1 | 264.0 / 275.1 | 285.2 / 289.5 | 210.9 / 212.1 | within |
+| ENC at 1 us, .noise estimate (e- rms) | at most 200 | 125.7 | 114.7 | 140.2 | 113.8 | 141.3 | 115.1 | 138.9 | met |
+| Integral nonlinearity, 0 to 9000 e- (% FS) | under 1 | 0.08 | 0.22 | 0.63 | 0.20 | 0.27 | 0.04 | 0.59 | met |
+| INL, five samples (% FS) | under 1 | | | | 0.10 to 0.32 | 0.21 to 0.66 | | | met |
+| Fifth of five stacked steps, code 2 (%) | within 5 | -0.18 | -0.17 | -0.17 | -0.19 | -0.22 | -0.21 | -0.04 | met |
+| Fifth of five stacked steps, code 15, 45 us apart (%) | within 5 | -0.04 | -0.07 | -0.00 | -0.19 | -0.13 | -0.20 | -0.02 | met |
+| Gain stages, least saturation margin at the fifth peak (mV) | at least 50, no row | 82.2 | 63.0 | 67.4 | 62.1 | 67.2 | 64.5 | 86.1 | printed by the stack bench |
+| Test pulse against 9000 e-, typical trim (%) | 5 at tt, 10 elsewhere | -0.10 | +2.35 | -4.07 | -5.99 | -5.08 | -5.16 | +4.88 | met |
+| Test pulse, five samples (%) | within 10 | | +2.17 to +2.43 | -4.17 to -4.06 | | | | | met |
+| Power, including iref (mW) | at most 1.2 at tt | 0.800 | 0.702 | 0.897 | 0.703 | 0.732 | 0.704 | 0.897 | met |
+| Main function, misses | 0 | 0 | 0 | 0 | 2 | 0 | 4 | 5 | missed at three crossings, all peaking |
 | Main function, five samples (misses) | 0 | 0 in each | 0 in each | 0 in each | | | | | met |
-| CSA loop margin, reset open (deg) | at least 60 | 76.2 | 76.5 | 79.2 | 79.5 | 79.8 | 79.6 | 76.0 | met |
-| CSA loop margin, reset on (deg) | at least 45 | 85.7 | 57.0 | 88.7 | 54.9 | 80.8 | 74.0 | 91.2 | met |
-| Shaper loops, worst margin (deg) | at least 60 | 66.7 | 66.6 | 67.1 | 66.1 | 67.3 | 65.9 | 67.7 | met |
-| Local loops (vref amplifier, off-level shift, gm_cell mirrors), worst margin (deg) | at least 60 | 70.8 | 75.0 | 70.6 | 71.3 | 70.2 | 67.7 | 75.6 | met |
-| Bias start-up from a supply ramp (us) | at most 20 | 8.66 | 10.07 | 7.84 | 9.15 | 9.12 | 9.30 | 8.61 | met |
-| Reset switch current into in (pA) | at most 1 | 0.003 | 0.003 | 0.238 | 0.003 | 0.251 | 0.003 | 0.258 | met |
-| Reset switch current, five samples (pA) | at most 1 | | 0.003 | 0.07 to 0.25 | | | | | met |
-| csa alone, fifth of five steps (%) | within 5 | -0.09 | -0.32 | -0.08 | -0.71 | -0.48 | | | met |
-| csa alone, leakage into in read between steps (pA) | 9.5 to 10.5 | 9.98 | 10.00 | 10.31 | 9.99 | 10.30 | | | met |
-| csa alone, reset pedestal (mV) | budget 40, no row | 37.7 | 34.7 | 39.7 | 47.9 | 39.3 | | | over budget at ss_cold_low |
+| CSA loop margin, reset open (deg) | at least 60 | 74.8 | 75.5 | 77.4 | 77.4 | 78.4 | 77.5 | 75.2 | met |
+| CSA loop margin, reset on (deg) | at least 45 | 85.5 | 57.1 | 88.5 | 55.0 | 80.5 | 73.8 | 91.0 | met |
+| Shaper loops, worst margin (deg) | at least 60 | 69.0 | 69.3 | 69.1 | 68.9 | 69.3 | 68.6 | 69.8 | met |
+| Local loops (vref amplifier, off-level shift, gm_cell mirrors), worst margin (deg) | at least 60 | 70.8 | 75.1 | 70.6 | 71.3 | 70.3 | 67.7 | 75.6 | met |
+| Bias start-up from a supply ramp (us) | at most 20 | 8.69 | 10.03 | 7.88 | 9.17 | 9.15 | 9.33 | 8.67 | met |
+| Reset switch current into in (pA) | at most 1 | 0.003 | 0.003 | 0.247 | 0.003 | 0.255 | 0.003 | 0.259 | met |
+| Reset switch current, five samples (pA) | at most 1 | | 0.003 | 0.23 to 0.25 | | | | | met |
+| csa alone, fifth of five steps (%) | within 5 | +0.02 | -0.23 | +0.09 | -0.25 | +0.22 | | | met |
+| csa alone, leakage into in read between steps (pA) | 9.5 to 10.5 | 9.99 | 10.00 | 10.32 | 9.99 | 10.31 | | | met |
+| csa alone, reset pedestal (mV) | budget 40, no row | 28.1 | 26.0 | 29.4 | 34.1 | 28.8 | | | within budget |
 
 Every figure in the table is from the drawn and extracted csa with the
 other blocks on their schematics; the last three rows are the drawn
@@ -98,26 +100,30 @@ them are the peaking rows and the main function, which also hold each
 pulse's gain to 200 to 300 mV/fC. The csa's own configuration,
 `signoff/csa.toml`, also holds the layout to zero DRC errors in Magic and
 KLayout and to an LVS match; it ends `SIGNOFF PASS`. The amplifier
-occupies 3358 um2 (45.3 x 74.2 um). The rows of the project's own are the
-reset switch's current, the local loops, the csa's leakage, the gain and
-main function at every corner, and the mismatch samples at ss_cold,
-ff_hot and ss_cold_low.
+occupies 5435 um2 (59.6 x 91.2 um). The rows of the project's own are the
+reset switch's current, the local loops, the code-15 stack, the csa's
+leakage, the gain and main function at every corner, and the mismatch
+samples at ss_cold, ff_hot, ss_cold_low and ff_hot_low. The gain stages'
+saturation margin is a figure that the stack bench prints, not a row.
 
 Over the seven corners the lowest gain is the code-1 pulse of the peaking
-bench at ff_hot_high (201.3 mV/fC) and the highest the code-15 pulse of
-the channel bench at tt_cold_low (297.5 mV/fC), 0.7 % and 0.8 % inside the
-window: the charge gain spans about 1.48, most of it from the 3 x 3 um MIM
-units of Cf (design notes, sections 11.2 and 13). The reset pedestal is
-over its 40 mV headroom budget at ss_cold_low (design notes, section 7).
+bench at ff_hot_high (207.0 mV/fC) and the highest the code-15 pulse of
+the channel bench at tt_cold_low (289.5 mV/fC), 3.5 % inside the window
+at each end. Cf is a string of four 5 x 5 um MIM units (13.3 fF), whose
+smaller spread over the cap corners narrowed the gain's span to 1.40, and
+whose size keeps five code-15 steps, the 10 pA ramp over them and the
+reset pedestal below the amplifier's top (design notes, section 18).
 
 The stretch rows are printed by the same run and gate nothing. ENC of
-130 e- is met at every corner (125.8 e- at ff_hot_low). Peaking within
-15 % is met only at tt, at both codes.
+130 e- is met at tt, ss_cold and the two cold crossings, and missed at
+ff_hot, ff_hot_low and ff_hot_high (141.3 e- at ff_hot_low): the larger Cf
+raised the shaper's share of the noise. Peaking within 15 % is met only
+at tt, at both codes.
 
 The channel ends `SIGNOFF OPEN` and so do the crossings. What is not met
 is listed in `signoff/pending` with its reason: at the crossings the
-peaking time at code 1 and at code 15 and, through them, the main
-function. The peaking time at code 15 is out of reach by the passive
+peaking time at code 1 (ff_hot_high only) and at code 15 and, through
+them, the main function. The peaking time at code 15 is out of reach by the passive
 corners alone, and each of the two peaking rows has three attempts in
 `doc/design_notes.rst`. The model's agreement, the sequencer's rows and
 the datasheet are not built yet.
