@@ -1080,6 +1080,13 @@ The code-1 peaking time moved by less than 0.004 us: 0.3759 us at
 ss_cold_low, 0.3740 us at tt_cold_low and 0.6395 us at ff_hot_high
 (``signoff sim``, peaking, extracted csa).
 
+These figures were taken with Cf of 9.95 fF. With the 13.3 fF Cf of
+section 18 and the re-centred stages the least margin at the fifth peak is
+82.2 mV at tt, 63.0 at ss_cold, 67.4 at ff_hot, 62.1 at ss_cold_low, 67.2
+at ff_hot_low, 64.5 at tt_cold_low and 86.1 at ff_hot_high (``signoff``,
+channel and crossings, extracted csa), and ``inl_mismatch`` reads 0.10 to
+0.32 % at ss_cold_low and 0.21 to 0.66 % at ff_hot_low over five samples.
+
 18 Range for slow stacks and the gain's margin
 ==============================================
 
