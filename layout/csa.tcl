@@ -90,6 +90,12 @@ proc via3 {x y} {
     crect via3 $x $y 0.32 0.32
 }
 
+proc via4 {x y} {
+    crect m4 $x $y 1.2 1.2
+    crect m5 $x $y 1.6 1.6
+    crect via4 $x $y 1.18 1.18
+}
+
 # Magic keeps one contact type per spot, so stacked vias are staggered
 # via1 at x y, via2 offset by dx dy; m1dir as for via1
 proc via12 {x y {dx 0} {dy 0.45} {m1dir h}} {
@@ -382,11 +388,6 @@ vwire m4 $ret_x [expr {$mid(2) - 0.3}] $exit_y
 # via4 clears the top-plate contact, and join on m5 over C1
 set tpn_x   [expr {$cap_x(C1) + $cap_side / 2.0}]
 set tpn_top [expr {$exit_y - 0.2}]
-proc via4 {x y} {
-    crect m4 $x $y 1.2 1.2
-    crect m5 $x $y 1.6 1.6
-    crect via4 $x $y 1.18 1.18
-}
 foreach unit {C5 C9} {
     set drop_y [expr {$cap_y($unit) - $gap_y / 2}]
     vwire m4 $tpn_x $drop_y [expr {$cap_y($unit) + 1.0}] 0.6
