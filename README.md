@@ -53,7 +53,7 @@ is exact (`charge` in `benches/stimulus.sp`, tested against an ideal
 capacitor), and the only leakage at `in` is the sensor's 10 pA and the
 devices' own. The channel's corners are tt (1.8 V, 27 C), ss_cold (ss,
 1.62 V, -20 C, res and cap high) and ff_hot (ff, 1.98 V, 85 C, res and cap
-low). The crossings of the specification's ranges are ss_cold_low (ss,
+low). The crossings that the configurations run are ss_cold_low (ss,
 1.62 V, -20 C, low passives), ff_hot_low (ff, 1.62 V, 85 C, low passives),
 tt_cold_low (tt, 1.62 V, -20 C, low passives) and ff_hot_high (ff, 1.98 V,
 85 C, high passives). Rows with mismatch give their five samples as a
@@ -62,7 +62,7 @@ range.
 | Row | Limit | tt | ss_cold | ff_hot | ss_cold_low | ff_hot_low | tt_cold_low | ff_hot_high | Status |
 |---|---|---|---|---|---|---|---|---|---|
 | Peaking time, code 1 (us) | 0.375 to 0.625 | 0.491 | 0.582 | 0.418 | 0.379 | 0.415 | 0.3765 | 0.646 | missed at ff_hot_high |
-| Peaking time, code 15 (us) | 5.625 to 9.375 | 7.18 | 8.62 | 5.86 | 5.32 | 5.85 | 5.38 | 9.52 | missed at ss_cold_low, tt_cold_low and ff_hot_high |
+| Peaking time, code 15 (us) | 5.625 to 9.375 | 7.18 | 8.62 | 5.86 | 5.32 | 5.85 | 5.38 | 9.52 | missed at ss_cold_low, tt_cold_low and ff_hot_high, and failing at ff, -20 C with low passives (1.62 and 1.98 V), which no configuration runs |
 | Gain at 1 us, code 2 (mV/fC) | 200 to 300 | 252.9 | 221.0 | 268.5 | 281.5 | 261.7 | 284.6 | 207.7 | met |
 | Gain, five samples at tt (mV/fC) | 200 to 300 | 251.4 to 254.2 | | | | | | | met |
 | Gain of the peaking bench, codes 1 / 15, 4500 e- (mV/fC) | 200 to 300 | 253.8 / 252.1 | 217.5 / 220.3 | 272.2 / 271.2 | 279.6 / 284.7 | 262.3 / 269.3 | 285.0 / 287.8 | 207.0 / 208.2 | within |
@@ -76,7 +76,7 @@ range.
 | Test pulse against 9000 e-, typical trim (%) | 5 at tt, 10 elsewhere | -0.10 | +2.35 | -4.07 | -5.99 | -5.08 | -5.16 | +4.88 | met |
 | Test pulse, five samples (%) | within 10 | | +2.17 to +2.43 | -4.17 to -4.06 | | | | | met |
 | Power, including iref (mW) | at most 1.2 at tt | 0.800 | 0.702 | 0.897 | 0.703 | 0.732 | 0.704 | 0.897 | met |
-| Main function, misses | 0 | 0 | 0 | 0 | 2 | 0 | 4 | 5 | missed at three crossings, all peaking |
+| Main function, misses | 0 | 0 | 0 | 0 | 2 | 0 | 4 | 5 | missed at three crossings, all peaking, and failing at ff, -20 C with low passives (1.62 and 1.98 V), which no configuration runs; there its code-15 charges peak outside the window |
 | Main function, five samples (misses) | 0 | 0 in each | 0 in each | 0 in each | | | | | met |
 | CSA loop margin, reset open (deg) | at least 60 | 74.8 | 75.5 | 77.4 | 77.4 | 78.4 | 77.5 | 75.2 | met |
 | CSA loop margin, reset on (deg) | at least 45 | 85.5 | 57.1 | 88.5 | 55.0 | 80.5 | 73.8 | 91.0 | met |
@@ -111,8 +111,9 @@ bench at ff_hot_high (207.0 mV/fC) and the highest the code-15 pulse of
 the channel bench at tt_cold_low (289.5 mV/fC), 3.5 % inside the window
 at each end. Cf is a string of four 5 x 5 um MIM units (13.3 fF), whose
 smaller spread over the cap corners narrowed the gain's span to 1.40, and
-whose size keeps five code-15 steps, the 10 pA ramp over them and the
-reset pedestal below the amplifier's top (design notes, section 18).
+whose size keeps five code-15 steps, the 10 pA ramp over the 215 us
+before the reset and the reset pedestal below the amplifier's top (design
+notes, section 18).
 
 The stretch rows are printed by the same run and gate nothing. ENC of
 130 e- is met at tt, ss_cold and the two cold crossings, and missed at
@@ -123,10 +124,11 @@ at tt, at both codes.
 The channel ends `SIGNOFF OPEN` and so do the crossings. What is not met
 is listed in `signoff/pending` with its reason: at the crossings the
 peaking time at code 1 (ff_hot_high only) and at code 15 and, through
-them, the main function. The peaking time at code 15 is out of reach by the passive
-corners alone, and each of the two peaking rows has three attempts in
-`doc/design_notes.rst`. The model's agreement, the sequencer's rows and
-the datasheet are not built yet.
+them, the main function. The peaking time at code 15 is out of reach
+over the passive corners and temperature together, and it also fails at
+fast, cold corners with paired passives. Each of the two peaking rows has
+three attempts in `doc/design_notes.rst`. The model's agreement, the
+sequencer's rows and the datasheet are not built yet.
 
 ![layout of csa](doc/csa_layout.png)
 
@@ -166,7 +168,7 @@ The channel's ports are listed in the following table. Digital inputs are
 | out | analog out | shaped pulse, positive-going, into a 2 pF charge receiver |
 | iref | analog in | 10 uA reference current sunk into the chip |
 | c0 to c3 | digital in | peaking-time code, changed only while rst is high |
-| rst | digital in | CSA reset, active high |
+| rst | digital in | CSA reset, active high. Five full-scale steps fit when rst is asserted again within 215 us of its fall, with the sensor's 10 pA. After a longer wait the fifth step can fall more than 5 % short at ff_hot_low. |
 | tp | digital in | test pulse, a falling edge injects electrons |
 | vtph, vtpl | analog in | test-pulse levels, step set by the trim in `benches/trim.inc` |
 
